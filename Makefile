@@ -6,6 +6,8 @@ cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 .PHONY: all netlists rtl test typical clean
 all: netlists rtl
 
+-include mk/*.mk
+
 netlists: $(cells)
 
 # xschem needs a private configuration folder, and runs started together need undo in memory

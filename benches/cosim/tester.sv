@@ -1,0 +1,66 @@
+`timescale 1ps / 1ps
+
+package tester_timing;
+
+    // launch of the inputs captured at edge n, at the macro pins, measured from edge n-1
+    localparam int period = 10_000;
+    localparam int late = 1_000;
+    localparam int setup = period - 300;
+    localparam int hold = 200;
+
+    // d_cosim passes every output on after the delay of its model, which must be this value. The
+    // bridge ramp to its middle and the kit buffer at typical add the pin path, so each output
+    // leaves this much ahead of its time at the pin.
+    localparam int bridge_delay = 500;
+    localparam int pin_path = 90;
+    localparam int ahead = bridge_delay + pin_path;
+
+endpackage
+
+module shadow_checker #(
+    parameter logic [63:0] background = "zero"
+) (
+    input  logic       clk,
+    input  logic       q,
+    input  logic       ce,
+    input  logic       we,
+    input  logic [7:0] address,
+    input  logic       d,
+    output logic       check,
+    output logic       expected,
+    output int         reads,
+    output int         read_errors
+);
+
+    logic [255:0] shadow;
+
+    initial begin
+        for (int a = 0; a < 256; a++) begin
+            case (background)
+                "zero":    shadow[a] = 1'b0;
+                "one":     shadow[a] = 1'b1;
+                "checker": shadow[a] = a[4] ^ a[0];
+                "rows":    shadow[a] = a[4];
+                default:   shadow[a] = 1'bx;
+            endcase
+        end
+        check = 1'b0;
+        expected = 1'b0;
+        reads = 0;
+        read_errors = 0;
+    end
+
+    // the pins still hold the access that this edge captures
+    always @(posedge clk) begin
+        if (check) begin
+            reads++;
+            read_errors += q !== expected;
+        end
+        check = ce && !we;
+        if (ce && we)
+            shadow[address] = d;
+        else if (ce)
+            expected = shadow[address];
+    end
+
+endmodule
