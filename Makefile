@@ -3,12 +3,17 @@ PDK_ROOT ?= /opt/pdk
 
 cells := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 
-.PHONY: all netlists rtl test typical clean
-all: netlists rtl
+.PHONY: all netlists benches test typical clean
+all: netlists benches
 
 -include mk/*.mk
 
 netlists: $(cells)
+
+benches: build/bench/saves.spice
+
+build/bench/saves.spice: scripts/bench_include.py
+	python3 scripts/bench_include.py build/bench
 
 # xschem needs a private configuration folder, and runs started together need undo in memory
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc

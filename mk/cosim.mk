@@ -2,9 +2,9 @@ cosim_sequences := rw_pattern rw_mismatch access energy leakage power
 cosim_programs := march_func march_test $(cosim_sequences)
 cosim_vvp := $(patsubst %,build/cosim/%.vvp,$(cosim_programs))
 cosim_tester := benches/cosim/tester.sv
-iverilog_flags := -g2012 -Wall
+cosim_iverilog := iverilog -g2012 -Wall
 
-.PHONY: cosim test-rtl
+.PHONY: cosim test-rtl test-cosim
 .PRECIOUS: build/cosim/%.svh
 all: cosim
 
@@ -14,7 +14,7 @@ cosim: $(cosim_vvp)
 build/cosim/march_func.vvp build/cosim/march_test.vvp: build/cosim/march_%.vvp: \
     rtl/mbist.sv $(cosim_tester) benches/cosim/march_tester.sv
 	@mkdir -p $(@D)
-	iverilog $(iverilog_flags) -s march_tester -Pmarch_tester.test_mode=$(if $(filter test,$*),1,0) \
+	$(cosim_iverilog) -s march_tester -Pmarch_tester.test_mode=$(if $(filter test,$*),1,0) \
 	  -o $@ $^
 
 # A sequence file becomes a Verilog function at build time, so a program carries its sequence and
@@ -51,17 +51,20 @@ export sequence_to_verilog
 
 build/cosim/%.svh: tests/cases/%.seq mk/cosim.mk
 	@mkdir -p $(@D)
-	awk "$$sequence_to_verilog" $< > $@.partial
+	awk "$$sequence_to_verilog" $< > $@.partial || { rm -f $@.partial; exit 1; }
 	mv $@.partial $@
 
 build/cosim/%.vvp: build/cosim/%.svh $(cosim_tester) benches/cosim/sequence_tester.sv
-	iverilog $(iverilog_flags) -s sequence_tester -DSEQUENCE='"$<"' \
+	$(cosim_iverilog) -s sequence_tester -DSEQUENCE='"$<"' \
 	  -o $@ $(cosim_tester) benches/cosim/sequence_tester.sv
 
 # unit tests in plain Icarus
-build/rtl_test/mbist_tb.vvp: rtl/mbist.sv tests/rtl/mbist_tb.sv
+build/cosim/mbist_tb.vvp: rtl/mbist.sv tests/rtl/mbist_tb.sv
 	@mkdir -p $(@D)
-	iverilog $(iverilog_flags) -s mbist_tb -o $@ $^
+	$(cosim_iverilog) -s mbist_tb -o $@ $^
 
-test-rtl: build/rtl_test/mbist_tb.vvp
+test-rtl: build/cosim/mbist_tb.vvp
 	vvp -n $<
+
+test-cosim: cosim
+	python3 -m pytest -q tests/test_cosim.py

@@ -11,7 +11,7 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + SAE WDE PR PRB VDD VSS
 
-* delay chain, stage delay d of about 0.25 ns at tt; odd taps are inverted
+* delay chain, stage delay d of about 0.2 ns at tt; odd taps are inverted
 xs1 CLK S1 VDD VSS delay_inv
 xs2 S1 S2 VDD VSS delay_inv
 xs3 S2 S3 VDD VSS delay_inv

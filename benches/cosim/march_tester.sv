@@ -56,7 +56,7 @@ module march_tester #(
     );
 
     always @(posedge done)
-        $display("march_tester: mbist done at %0d ps with %0d errors, first failing address %0d",
+        $display("march_tester: mbist done at %0d ps, %0d failing reads, the first at address %0d",
                  $time, error_count, fail ? int'(first_fail_address) : -1);
 
 endmodule

@@ -8,9 +8,9 @@ package tester_timing;
     localparam int setup = period - 300;
     localparam int hold = 200;
 
-    // d_cosim passes every output on after the delay of its model, which must be this value. The
-    // bridge ramp to its middle and the kit buffer at typical add the pin path, so each output
-    // leaves this much ahead of its time at the pin.
+    // d_cosim hands each output on after the delay of its model, which must equal bridge_delay.
+    // pin_path is the bridge ramp to mid-rail plus a kit buffer driving 3 fF at typical, so each
+    // output leaves this much ahead of its time at the macro pin.
     localparam int bridge_delay = 500;
     localparam int pin_path = 90;
     localparam int ahead = bridge_delay + pin_path;
@@ -50,7 +50,7 @@ module shadow_checker #(
         read_errors = 0;
     end
 
-    // the pins still hold the access that this edge captures
+    // ce, we, address and d are the access that this edge captures
     always @(posedge clk) begin
         if (check) begin
             reads++;

@@ -1,9 +1,7 @@
-* tester pins between the co-simulated tester and the macro
+* tester pins
 
-* Digital side: clk_d and q_d feed the d_cosim instance, ce_d to expect_d come from it.
-* Analog side: clk is the macro clock after its kit buffer, q the macro output, and ce to lptest
-* drive the macro pins through kit buffers on the bench supply. check and expect only go to the
-* measurement, so they come straight from their bridges.
+* clk_d and q_d feed the d_cosim instance, and ce_d to expect_d come from it. check and expect
+* only go to the measurement, so they skip the kit buffers.
 .subckt tester_pins clk q clk_d q_d
 + ce_d we_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d d_d lptest_d check_d expect_d
 + ce we a7 a6 a5 a4 a3 a2 a1 a0 d lptest check expect vdd vss

@@ -176,7 +176,7 @@ module mbist_tb;
     end
 
     task automatic run_test(input logic [7:0] first, input int count, input bit mode,
-                            input logic [255:0] start_pattern, input string name);
+                            input logic [255:0] start_pattern, input string name, input int requested = -1);
         int    timeout;
         int    done_edge;
         string first_fail_text;
@@ -186,7 +186,7 @@ module mbist_tb;
 
         @(negedge clock);
         first_word = first;
-        word_count = 9'(count);
+        word_count = 9'(requested < 0 ? count : requested);
         test_mode = mode;
         mode_under_test = mode;
         observed = 0;
@@ -268,6 +268,19 @@ module mbist_tb;
         run_test(8'd3, 2, 1, ones, "window 3+2 in one row, test mode");
         run_test(8'd7, 1, 1, ones, "single word, test mode");
         run_test(8'd30, 5, 1, ones, "window 30+5 across rows, test mode");
+        run_test(8'd0, 256, 1, ones, "count 300 clamped to the array", 300);
+
+        // a count of zero ends at once
+        @(negedge clock);
+        word_count = 9'd0;
+        observed = 0;
+        monitoring = 1;
+        start = 1'b1;
+        @(negedge clock);
+        start = 1'b0;
+        repeat (3) @(negedge clock);
+        monitoring = 0;
+        check(done === 1'b1 && observed == 0 && !fail, "count 0 did not end at once without accesses");
 
         // planted faults
         stuck_enable = 1;

@@ -1,0 +1,14 @@
+* access: clock edge to Q of the far row, each value read after a write of the other
+.include benches/include/macro_bench.spice
+.include build/bench/background_zero.spice
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/access.vvp"] delay=500p
+
+* a finer step for the edge times, 6 accesses
+.tran 20p 75n uic
+
+.control
+set filetype=binary
+run
+write result.raw
+.endc
+.end

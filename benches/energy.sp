@@ -1,0 +1,14 @@
+* energy: up(r0,w1) over a row and the first access of the next, in functional then test mode
+.include benches/include/macro_bench.spice
+.include build/bench/background_zero.spice
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/energy.vvp"] delay=500p
+
+* 2 x 33 accesses from edge 1, energy counted from edge 1 to edge 67
+.tran 0.2n 680n uic
+
+.control
+set filetype=binary
+run
+write result.raw
+.endc
+.end

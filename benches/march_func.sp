@@ -1,0 +1,14 @@
+* march_func: March C- from the BIST over words 12 to 19, functional mode
+.include benches/include/macro_bench.spice
+.include build/bench/background_checker.spice
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march_func.vvp"] delay=500p
+
+* 80 accesses after the BIST starts, the last read strobed at edge 81
+.tran 0.2n 825n uic
+
+.control
+set filetype=binary
+run
+write result.raw
+.endc
+.end

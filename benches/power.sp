@@ -1,0 +1,14 @@
+* power: functional mode at 100 MHz, alternating write and read over varied addresses
+.include benches/include/macro_bench.spice
+.include build/bench/background_checker.spice
+.model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/power.vvp"] delay=500p
+
+* 20 accesses from edge 1, power averaged from edge 1 to edge 21
+.tran 0.2n 215n uic
+
+.control
+set filetype=binary
+run
+write result.raw
+.endc
+.end

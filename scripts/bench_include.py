@@ -1,0 +1,51 @@
+"""Types out the .ic background and .save list that every macro bench includes."""
+
+import pathlib
+import sys
+
+ROWS = COLUMNS = 16
+
+BACKGROUNDS = {
+    "zero": lambda row, column: 0,
+    "one": lambda row, column: 1,
+    "checker": lambda row, column: (row + column) % 2,
+    "rows": lambda row, column: row % 2,
+}
+
+
+def storage_nodes():
+    return [f"xdut.xcore.xr{r}c{c}.{side}" for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb")]
+
+
+def background(name):
+    value = BACKGROUNDS[name]
+    lines = [f"* storage nodes of every cell, background {name}; typed out by scripts/bench_include.py"]
+    for r in range(ROWS):
+        terms = []
+        for c in range(COLUMNS):
+            bit = value(r, c)
+            terms.append(f"v(xdut.xcore.xr{r}c{c}.q)={{{bit}*vdd}}")
+            terms.append(f"v(xdut.xcore.xr{r}c{c}.qb)={{{1 - bit}*vdd}}")
+        for start in range(0, len(terms), 8):
+            lines.append(".ic " + " ".join(terms[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def saves():
+    names = ["clk", "q", "check", "expect", "vdd", "i(vdd)", "xdut.vddpre", "xdut.vddarray",
+             "xdut.dl", "xdut.dlb", "xdut.sae", "xdut.wde", "xdut.prb"]
+    names += [f"xdut.wl{r}" for r in range(ROWS)]
+    names += [f"xdut.xcore.xpre{c}.pchb" for c in range(COLUMNS)]
+    names += storage_nodes()
+    lines = ["* vectors the figures need; typed out by scripts/bench_include.py"]
+    for start in range(0, len(names), 8):
+        lines.append(".save " + " ".join(names[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    folder = pathlib.Path(sys.argv[1])
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in BACKGROUNDS:
+        (folder / f"background_{name}.spice").write_text(background(name))
+    (folder / "saves.spice").write_text(saves())

@@ -1,0 +1,266 @@
+"""Figures of the macro benches, from the raw file that each deck writes into its run folder."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+RAW = "result.raw"
+PERIOD = 10e-9
+FIRST_EDGE = 5e-9
+STRAP_OHMS = 1.0
+
+# a read error is a Q more than 10% of VDD away from the expected rail
+READ_TOLERANCE = 0.1
+
+# check and expect are sampled this long before the strobe edge, where they are settled
+SAMPLE_AHEAD = 0.2e-9
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_raw(path):
+    """Time and vectors of an ngspice binary raw file, by lower-case name without v()."""
+    if not os.path.isfile(path):
+        raise FigureError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise FigureError(f"{path}: not an ngspice binary raw file")
+    header = data[:marker].decode(errors="replace").split("\n")
+    fields = {}
+    names, inside = [], False
+    for line in header:
+        if inside and line.startswith(("\t", " ")) and line.strip():
+            parts = line.split()
+            if len(parts) < 3:
+                raise FigureError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        inside = False
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+        if key.strip() == "Variables":
+            inside = True
+    if "complex" in fields.get("Flags", ""):
+        raise FigureError(f"{path}: complex data, not a transient")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise FigureError(f"{path}: header has no variable or point count") from None
+    if count != len(names) or count < 2:
+        raise FigureError(f"{path}: {len(names)} variables listed, {count} declared")
+    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if body.size < count * points:
+        raise FigureError(f"{path}: {body.size // count} points stored, {points} declared")
+    table = body[: count * points].reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path}: non-finite values")
+    vectors = {}
+    for index, name in enumerate(names):
+        plain = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        vectors[plain] = table[:, index]
+    if names[0] != "time" or np.any(np.diff(table[:, 0]) < 0):
+        raise FigureError(f"{path}: first vector is not a rising time")
+    return vectors
+
+
+def vector(vectors, name):
+    if name not in vectors:
+        raise FigureError(f"vector {name} is missing from the raw file")
+    return vectors[name]
+
+
+def at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise FigureError(f"{instant * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(instant, time, values))
+
+
+def rising_edges(time, values, level):
+    """Times at which values cross level upwards, interpolated between points."""
+    above = values >= level
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for i in indices:
+        span = values[i + 1] - values[i]
+        edges.append(time[i] + (level - values[i]) / span * (time[i + 1] - time[i]))
+    return np.array(edges)
+
+
+def crossing_after(time, values, level, start, stop):
+    """First time in (start, stop] at which values cross level in either direction."""
+    mask = (time > start) & (time <= stop)
+    indices = np.nonzero(mask)[0]
+    if indices.size == 0:
+        return None
+    side = values[indices[0] - 1] >= level if indices[0] > 0 else values[indices[0]] >= level
+    for i in indices:
+        if (values[i] >= level) != side:
+            span = values[i] - values[i - 1]
+            return time[i - 1] + (level - values[i - 1]) / span * (time[i] - time[i - 1])
+    return None
+
+
+def clock_edges(vectors, vdd):
+    edges = rising_edges(vector(vectors, "time"), vector(vectors, "clk"), vdd / 2)
+    if edges.size < 2:
+        raise FigureError("fewer than two clock edges")
+    return edges
+
+
+def undecided(vectors, vdd, instant):
+    """Storage nodes between 10% and 90% of VDD at the start of the measured interval."""
+    time = vector(vectors, "time")
+    nodes = sorted(name for name in vectors if name.startswith("xdut.xcore.xr") and name.endswith((".q", ".qb")))
+    if len(nodes) != 512:
+        raise FigureError(f"{len(nodes)} storage nodes saved, 512 expected")
+    values = [at(time, vectors[name], instant) for name in nodes]
+    return sum(0.1 * vdd < value < 0.9 * vdd for value in values)
+
+
+def read_errors(vectors, vdd):
+    """Reads strobed at each clock edge with check high, and those whose Q misses the expected rail."""
+    time, q = vector(vectors, "time"), vector(vectors, "q")
+    check, expect = vector(vectors, "check"), vector(vectors, "expect")
+    reads = errors = 0
+    for edge in clock_edges(vectors, vdd):
+        if edge - SAMPLE_AHEAD < time[0]:
+            continue
+        if at(time, check, edge - SAMPLE_AHEAD) < vdd / 2:
+            continue
+        wanted = vdd if at(time, expect, edge - SAMPLE_AHEAD) >= vdd / 2 else 0.0
+        reads += 1
+        errors += abs(at(time, q, edge) - wanted) > READ_TOLERANCE * vdd
+    if reads == 0:
+        raise FigureError("no read was strobed")
+    return reads, errors
+
+
+def energies(vectors, start, stop):
+    """Supply energy of the whole macro and of its precharge row and array straps over [start, stop]."""
+    time = vector(vectors, "time")
+    supply = vector(vectors, "vdd")
+    current = -vector(vectors, "vdd#branch")
+    mask = (time >= start) & (time <= stop)
+    if not start < stop or mask.sum() < 3:
+        raise FigureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns holds too few points")
+
+    def integral(power):
+        grid = np.concatenate(([start], time[mask], [stop]))
+        values = np.interp(grid, time, power)
+        return float(np.trapezoid(values, grid))
+
+    precharge = (supply - vector(vectors, "xdut.vddpre")) / STRAP_OHMS * supply
+    array = (supply - vector(vectors, "xdut.vddarray")) / STRAP_OHMS * supply
+    return {"total": integral(supply * current), "precharge": integral(precharge), "array": integral(array)}
+
+
+def precharge_overlaps(vectors, vdd):
+    """Time points at which any PCHB is low while any word line is above VDD/2."""
+    pchb = [vectors[name] for name in vectors if name.startswith("xdut.xcore.xpre") and name.endswith(".pchb")]
+    lines = [vectors[name] for name in vectors if name.startswith("xdut.wl")]
+    if len(pchb) != 16 or len(lines) != 16:
+        raise FigureError(f"{len(pchb)} PCHB and {len(lines)} word lines saved, 16 of each expected")
+    low = np.min(np.vstack(pchb), axis=0) < vdd / 2
+    open_line = np.max(np.vstack(lines), axis=0) > vdd / 2
+    return int(np.sum(low & open_line))
+
+
+def access_time(vectors, vdd, edges):
+    """Longest delay from a capturing clock edge to Q crossing 50%, over the given edges."""
+    time, q = vector(vectors, "time"), vector(vectors, "q")
+    worst = 0.0
+    for edge in edges:
+        crossing = crossing_after(time, q, vdd / 2, edge, edge + PERIOD)
+        if crossing is None:
+            raise FigureError(f"Q did not change after the edge at {edge * 1e9:.3f} ns")
+        worst = max(worst, crossing - edge)
+    return worst
+
+
+def read_splits(vectors, vdd):
+    """Smallest DL/DLB split at each rising edge of SAE."""
+    time = vector(vectors, "time")
+    dl, dlb = vector(vectors, "xdut.dl"), vector(vectors, "xdut.dlb")
+    fires = rising_edges(time, vector(vectors, "xdut.sae"), vdd / 2)
+    if fires.size == 0:
+        raise FigureError("the sense amplifier never fired")
+    return min(abs(at(time, dl, fire) - at(time, dlb, fire)) for fire in fires)
+
+
+def write_margin(vectors, vdd, cell):
+    """Smallest |Q - QB| of a cell at each falling edge of WDE."""
+    time = vector(vectors, "time")
+    wde = vector(vectors, "xdut.wde")
+    falls = rising_edges(time, -wde, -vdd / 2)
+    if falls.size == 0:
+        raise FigureError("no write happened")
+    q, qb = vector(vectors, f"xdut.xcore.{cell}.q"), vector(vectors, f"xdut.xcore.{cell}.qb")
+    return min(abs(at(time, q, fall) - at(time, qb, fall)) for fall in falls)
+
+
+def edge(edges, n):
+    if n >= len(edges):
+        raise FigureError(f"the run has {len(edges)} clock edges, edge {n} is needed")
+    return edges[n]
+
+
+def figures(bench, vectors, vdd):
+    edges = clock_edges(vectors, vdd)
+    found = {"undecided": undecided(vectors, vdd, edge(edges, 1))}
+    if bench in ("rw_pattern", "rw_mismatch", "march_func", "march_test", "access", "power"):
+        found["reads"], found["errors"] = read_errors(vectors, vdd)
+    if bench == "rw_mismatch":
+        found["split_mv"] = read_splits(vectors, vdd) * 1e3
+        found["write_node_mv"] = write_margin(vectors, vdd, "xr15c15") * 1e3
+    if bench == "access":
+        found["tacc_ns"] = access_time(vectors, vdd, [edge(edges, 4), edge(edges, 6)]) * 1e9
+    if bench == "energy":
+        operations = 33
+        functional = energies(vectors, edge(edges, 1), edge(edges, 1 + operations))
+        test = energies(vectors, edge(edges, 1 + operations), edge(edges, 1 + 2 * operations))
+        for mode, parts in (("func", functional), ("test", test)):
+            found[f"{mode}_fj"] = parts["total"] / operations * 1e15
+            found[f"{mode}_precharge_fj"] = parts["precharge"] / operations * 1e15
+            found[f"{mode}_periphery_fj"] = (parts["total"] - parts["precharge"] - parts["array"]) / operations * 1e15
+        found["ratio_pct"] = found["test_fj"] / found["func_fj"] * 100
+        found["overlaps"] = precharge_overlaps(vectors, vdd)
+    if bench == "power":
+        cycles = 20
+        parts = energies(vectors, edge(edges, 1), edge(edges, 1 + cycles))
+        found["power_mw"] = parts["total"] / (cycles * PERIOD) * 1e3
+    if bench == "leakage":
+        time = vector(vectors, "time")
+        stop = time[-1]
+        parts = energies(vectors, stop - 2e-9, stop)
+        voltage = at(time, vector(vectors, "vdd"), stop)
+        found["array_ua"] = (parts["precharge"] + parts["array"]) / 2e-9 / voltage * 1e6
+        found["macro_ua"] = parts["total"] / 2e-9 / voltage * 1e6
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    parser.add_argument("--raw", default=None)
+    parser.add_argument("--vdd", type=float, default=None)
+    args = parser.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), RAW)
+        found = figures(args.bench, read_raw(path), vdd)
+    except (FigureError, KeyError, ValueError) as error:
+        print(f"error: figures of {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

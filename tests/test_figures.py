@@ -1,0 +1,213 @@
+import numpy as np
+import pytest
+
+from scripts import figures
+from tests.rawfile import write_raw
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def clock(time):
+    phase = np.mod(time - figures.FIRST_EDGE, figures.PERIOD)
+    return np.where((time >= figures.FIRST_EDGE) & (phase < figures.PERIOD / 2), VDD, 0.0)
+
+
+def timeline(cycles):
+    return np.arange(0, figures.FIRST_EDGE + cycles * figures.PERIOD, STEP)
+
+
+def edge(n):
+    return figures.FIRST_EDGE + n * figures.PERIOD
+
+
+def storage(time, middle=()):
+    nodes = {}
+    for r in range(16):
+        for c in range(16):
+            value = VDD / 2 if (r, c) in middle else VDD * ((r + c) % 2)
+            nodes[f"xdut.xcore.xr{r}c{c}.q"] = np.full_like(time, value)
+            nodes[f"xdut.xcore.xr{r}c{c}.qb"] = np.full_like(time, VDD - value if (r, c) not in middle else VDD / 2)
+    return nodes
+
+
+def strobes(time, plan):
+    """Q, check and expect for reads strobed at the listed edges: {edge: (expected, q level)}."""
+    q, check, expect = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    for n, (wanted, level) in plan.items():
+        window = (time >= edge(n - 1)) & (time < edge(n))
+        check[window] = VDD
+        expect[window] = VDD * wanted
+        q[(time >= edge(n) - 2e-9) & (time < edge(n) + 1e-9)] = level
+    return {"q": q, "check": check, "expect": expect}
+
+
+def raw(tmp_path, vectors):
+    path = tmp_path / "result.raw"
+    write_raw(path, vectors)
+    return figures.read_raw(str(path))
+
+
+def test_read_errors_counts_only_misses(tmp_path):
+    time = timeline(8)
+    plan = {3: (1, VDD), 4: (0, 0.0), 5: (1, 0.5 * VDD), 6: (0, 0.05 * VDD), 7: (0, 0.2 * VDD)}
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **strobes(time, plan), **storage(time)})
+    assert figures.read_errors(vectors, VDD) == (5, 2)
+
+
+def test_read_errors_sees_a_swapped_expectation(tmp_path):
+    time = timeline(6)
+    plan = {3: (0, VDD), 4: (1, 0.0)}
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **strobes(time, plan)})
+    assert figures.read_errors(vectors, VDD) == (2, 2)
+
+
+def test_read_errors_needs_a_read(tmp_path):
+    time = timeline(4)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **strobes(time, {})})
+    with pytest.raises(figures.FigureError):
+        figures.read_errors(vectors, VDD)
+
+
+def test_undecided_counts_middle_nodes(tmp_path):
+    time = timeline(3)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **storage(time, middle={(2, 3), (15, 0)})})
+    assert figures.undecided(vectors, VDD, edge(1)) == 4
+
+
+def test_undecided_needs_every_node(tmp_path):
+    time = timeline(3)
+    nodes = storage(time)
+    nodes.pop("xdut.xcore.xr7c7.qb")
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **nodes})
+    with pytest.raises(figures.FigureError):
+        figures.undecided(vectors, VDD, edge(1))
+
+
+def supplies(time, total_ma, precharge_ma, array_ma):
+    return {
+        "vdd": np.full_like(time, VDD),
+        "vdd#branch": -np.asarray(total_ma) * 1e-3,
+        "xdut.vddpre": VDD - np.asarray(precharge_ma) * 1e-3 * figures.STRAP_OHMS,
+        "xdut.vddarray": VDD - np.asarray(array_ma) * 1e-3 * figures.STRAP_OHMS,
+    }
+
+
+def test_energies_of_known_currents(tmp_path):
+    time = timeline(3)
+    total = np.where((time >= edge(1)) & (time < edge(1) + 2e-9), 2.0, 0.0)
+    vectors = raw(tmp_path, {"time": time, **supplies(time, total, 0.5 * total, 0.25 * total)})
+    parts = figures.energies(vectors, edge(1), edge(2))
+    assert parts["total"] == pytest.approx(2e-3 * VDD * 2e-9, rel=0.02, abs=0)
+    assert parts["precharge"] == pytest.approx(1e-3 * VDD * 2e-9, rel=0.02, abs=0)
+    assert parts["array"] == pytest.approx(0.5e-3 * VDD * 2e-9, rel=0.02, abs=0)
+
+
+def test_energies_window_must_hold_points(tmp_path):
+    time = timeline(3)
+    vectors = raw(tmp_path, {"time": time, **supplies(time, time * 0, time * 0, time * 0)})
+    with pytest.raises(figures.FigureError):
+        figures.energies(vectors, edge(2), edge(1))
+
+
+def test_overlaps_count_pchb_low_under_an_open_word_line(tmp_path):
+    time = timeline(2)
+    lines = {f"xdut.wl{r}": np.zeros_like(time) for r in range(16)}
+    pchb = {f"xdut.xcore.xpre{c}.pchb": np.full_like(time, VDD) for c in range(16)}
+    lines["xdut.wl3"] = np.where((time > edge(1)) & (time < edge(1) + 1e-9), VDD, 0.0)
+    pchb["xdut.xcore.xpre9.pchb"] = np.where((time > edge(1) + 0.5e-9) & (time < edge(1) + 2e-9), 0.0, VDD)
+    vectors = raw(tmp_path, {"time": time, **lines, **pchb})
+    expected = np.sum((time > edge(1) + 0.5e-9) & (time < edge(1) + 1e-9))
+    assert figures.precharge_overlaps(vectors, VDD) == expected
+    assert expected > 0
+
+
+def test_no_overlap_when_precharge_waits(tmp_path):
+    time = timeline(2)
+    lines = {f"xdut.wl{r}": np.where((time > edge(1)) & (time < edge(1) + 1e-9), VDD, 0.0) for r in range(16)}
+    pchb = {f"xdut.xcore.xpre{c}.pchb": np.where(time > edge(1) + 1.1e-9, 0.0, VDD) for c in range(16)}
+    vectors = raw(tmp_path, {"time": time, **lines, **pchb})
+    assert figures.precharge_overlaps(vectors, VDD) == 0
+
+
+def q_after(time, delays):
+    """Q toggling at each given edge after its delay."""
+    q, level = np.zeros_like(time), 0.0
+    for n, delay in delays.items():
+        level = VDD - level
+        q[time >= edge(n) + delay] = level
+    return q
+
+
+@pytest.mark.parametrize("first,second", [(1.5e-9, 2.5e-9), (2.5e-9, 1.5e-9)])
+def test_access_time_takes_the_slower_read(tmp_path, first, second):
+    time = timeline(6)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), "q": q_after(time, {2: first, 4: second})})
+    worst = figures.access_time(vectors, VDD, [edge(2), edge(4)])
+    assert worst == pytest.approx(2.5e-9, rel=0, abs=2 * STEP)
+
+
+def test_access_time_fails_when_q_stays(tmp_path):
+    time = timeline(6)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), "q": q_after(time, {2: 1e-9})})
+    with pytest.raises(figures.FigureError):
+        figures.access_time(vectors, VDD, [edge(2), edge(4)])
+
+
+@pytest.mark.parametrize("splits", [(0.3, 0.1), (0.1, 0.3)])
+def test_read_splits_takes_the_smallest(tmp_path, splits):
+    time = timeline(4)
+    sae = np.zeros_like(time)
+    dl, dlb = np.full_like(time, VDD), np.full_like(time, VDD)
+    for n, split in zip((1, 2), splits):
+        fire = edge(n) + 2e-9
+        sae[(time >= fire) & (time < fire + 1e-9)] = VDD
+        dlb[(time >= edge(n)) & (time < fire + 1e-9)] = VDD - split
+    vectors = raw(tmp_path, {"time": time, "xdut.sae": sae, "xdut.dl": dl, "xdut.dlb": dlb})
+    assert figures.read_splits(vectors, VDD) == pytest.approx(0.1, abs=0.01)
+
+
+@pytest.mark.parametrize("levels", [(1.1, 0.7), (0.7, 1.1)])
+def test_write_margin_takes_the_weakest_write(tmp_path, levels):
+    time = timeline(4)
+    wde = np.zeros_like(time)
+    q, qb = np.zeros_like(time), np.zeros_like(time)
+    for n, level in zip((1, 2), levels):
+        wde[(time >= edge(n) + 0.5e-9) & (time < edge(n) + 1.5e-9)] = VDD
+        q[(time >= edge(n)) & (time < edge(n + 1))] = level
+    vectors = raw(tmp_path, {"time": time, "xdut.wde": wde, "xdut.xcore.xr15c15.q": q, "xdut.xcore.xr15c15.qb": qb})
+    assert figures.write_margin(vectors, VDD, "xr15c15") == pytest.approx(0.7, abs=0.01)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(str(tmp_path / "absent.raw"))
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    time = timeline(2)
+    path = tmp_path / "result.raw"
+    write_raw(path, {"time": time, "clk": clock(time)})
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 800])
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(str(path))
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "result.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: two\nBinary:\n" + bytes(64))
+    with pytest.raises(figures.FigureError):
+        figures.read_raw(str(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    time = timeline(3)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time)})
+    with pytest.raises(figures.FigureError):
+        figures.read_errors(vectors, VDD)
+
+
+def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
+    assert figures.main(["rw_pattern", "--raw", str(tmp_path / "none.raw"), "--vdd", "1.2"]) == 1
+    assert "error" in capsys.readouterr().err
