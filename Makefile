@@ -22,5 +22,20 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $(notdir $@) $<
 	@grep -q '^\.subckt' $@ || { echo "$@: no subcircuit netlisted"; rm -f $@; exit 1; }
 
+# the typical benches, one corner
+typical_benches := rw_pattern rw_mismatch march_func march_test access energy leakage power snm
+jobs ?= $(shell nproc)
+
+typical: all
+	signoff sim signoff/sram256x1.toml $(typical_benches) --corner tt_1p20V_25C -j $(jobs)
+
+# unit tests, then the whole sign-off run; only a last line of SIGNOFF PASS is signed off
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) test-rtl
+	signoff run signoff/sram256x1.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
 clean:
 	rm -rf build

@@ -1,15 +1,14 @@
 dff_timing: setup, hold and clock to Q of the input register
-* Clock to Q is taken from CLK at 50% to Q at 50% with the data settled 1 ns either side of the edge.
-* Setup and hold are the shortest data-to-clock and clock-to-data intervals, at the cell's pins, for which
-* Q still reaches 50% within 1.1 times that clock to Q and keeps the captured value. Each is the worse of
-* rising and falling data. The first clock edge stores the opposite value, the second one is measured.
+* Setup and hold are the shortest data-to-clock and clock-to-data intervals at the cell's pins for which Q
+* still crosses 50% within 1.1 times the nominal clock to Q and keeps the captured value. The nominal clock
+* to Q has the data settled 1 ns either side of the edge. Each figure is the worse of rising and falling data.
 
 .param tsetup=1n thold=1n rising=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock and data through kit buffers
+* clock and data through kit buffers, the first edge stores the opposite value
 vclk clk_source 0 pulse(0 {vdd} 1n 40p 40p 1n 2n)
 xclk clk clk_source vdd vss sg13g2_buf_1
 vd d_source 0 pwl(0 {vdd*(1-rising)} {3n-tsetup} {vdd*(1-rising)} {3n-tsetup+40p} {vdd*rising}
@@ -18,15 +17,16 @@ xd d d_source vdd vss sg13g2_buf_1
 
 xdut d clk q qb vdd vss dff
 
-* about 8 fF of decoder gates on Q
+* about 8 fF of decoder gates on each output
 xq1 q1 q vdd vss sg13g2_inv_1
 xq2 q2 q vdd vss sg13g2_inv_1
 xqb1 qb1 qb vdd vss sg13g2_inv_1
+xqb2 qb2 qb vdd vss sg13g2_inv_1
 
 .control
-save clk d q vdd
+save clk d q qb vdd
 
-* nominal clock to Q
+* nominal clock to Q and to QB
 foreach rising 1 0
   alterparam rising=$rising
   alterparam tsetup=1n
@@ -37,14 +37,19 @@ foreach rising 1 0
   meas tran tclk when v(clk)=$&half rise=2
   if $rising = 1
     meas tran tq when v(q)=$&half rise=1 from=2.5n
+    meas tran tqb when v(qb)=$&half fall=1 from=2.5n
   else
     meas tran tq when v(q)=$&half fall=1 from=2.5n
+    meas tran tqb when v(qb)=$&half rise=1 from=2.5n
   end
   let delay = tq - tclk
+  let delay_b = tqb - tclk
   if $rising = 1
     set clk_q_rise = "$&delay"
+    set clk_qb_rise = "$&delay_b"
   else
     set clk_q_fall = "$&delay"
+    set clk_qb_fall = "$&delay_b"
   end
   destroy all
 end
@@ -138,5 +143,6 @@ else
   echo "hold_ns = failed"
 end
 let clk_q_ns = 1e9*max($clk_q_rise, $clk_q_fall)
-print clk_q_ns
+let clk_qb_ns = 1e9*max($clk_qb_rise, $clk_qb_fall)
+print clk_q_ns clk_qb_ns
 .endc

@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rw_pattern.vvp"] delay=500p
 
 * 24 accesses, the last one strobed at edge 25
-.tran 0.2n 255n uic
+.tran 0.5n 255n uic
 
 .control
 set filetype=binary

@@ -1,18 +1,16 @@
 sense_offset: offset, resolution, SAE to Q and data-line restore of the sense amplifier
-* Each run has three cycles: a read that sets Q to the opposite value, a write of the value to be read
-* (SAE low, one data line to VSS, Q must not move), and the measured read. The selected cell is a bench
-* current source on the falling line, so the split at SAE can be set and searched.
-* t_resolve_ns runs from SAE at 50% until the losing latch node falls to 10% of VDD, t_q_ns until Q
-* crosses 50%, both at a 90 mV split. t_restore_ns runs from PRB falling through 50% until the written
-* line is back at VDD - 50 mV. offset_mv is the split v(DL) - v(DLB) at SAE where the decision flips.
+* t_resolve_ns runs from SAE at 50% until the losing latch node falls to 10% of VDD, and t_q_ns until Q
+* crosses 50%, both at a 90 mV split. t_restore_ns runs from PRB falling through 50% until the written line
+* is back at VDD - 50 mV. offset_mv is the split v(DL) - v(DLB) at SAE at which the decision flips.
 
-.param first=-1 current=3.2u
-.param first_current=8u
+.param first_read=-1 read_current=3.2u
+.param first_read_current=8u
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* controls through kit buffers
+* controls through kit buffers: a read that sets Q to the opposite value, a write of the value to be read,
+* and the measured read
 vprb prb_source 0 pwl(0 0 1n 0 1.05n {vdd} 2.6n {vdd} 2.65n 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0
 + 6n 0 6.05n {vdd} 7.6n {vdd} 7.65n 0)
 xprb prb prb_source vdd vss sg13g2_buf_1
@@ -20,18 +18,21 @@ vsae sae_source 0 pwl(0 0 2n 0 2.05n {vdd} 2.5n {vdd} 2.55n 0 7n 0 7.05n {vdd} 7
 xsae sae sae_source vdd vss sg13g2_buf_1
 vwde wde_source 0 pwl(0 0 3.1n 0 3.15n {vdd} 3.9n {vdd} 3.95n 0)
 xwde wde wde_source vdd vss sg13g2_buf_1
-vdr dr_source 0 {vdd*(1-first)/2}
+vdr dr_source 0 {vdd*(1-first_read)/2}
 xdr dr dr_source vdd vss sg13g2_buf_1
 
 * data lines: wire, sixteen mux junctions and the selected bit line
 cdl dl 0 24f
 cdlb dlb 0 24f
 
-* read current of the selected cell, first for cycle 1 and signed current for cycle 3
-idl dl 0 pwl(0 0 1.1n 0 1.15n {max(-first,0)*first_current} 2.1n {max(-first,0)*first_current} 2.15n 0
-+ 6.1n 0 6.15n {max(-current,0)} 7.1n {max(-current,0)} 7.15n 0)
-idlb dlb 0 pwl(0 0 1.1n 0 1.15n {max(first,0)*first_current} 2.1n {max(first,0)*first_current} 2.15n 0
-+ 6.1n 0 6.15n {max(current,0)} 7.1n {max(current,0)} 7.15n 0)
+* The selected cell is a current source on the falling line, so the split at SAE can be set and searched.
+* first_read is the sign of the first read, read_current is signed and positive discharges DLB.
+idl dl 0 pwl(0 0 1.1n 0 1.15n {max(-first_read,0)*first_read_current}
++ 2.1n {max(-first_read,0)*first_read_current} 2.15n 0
++ 6.1n 0 6.15n {max(-read_current,0)} 7.1n {max(-read_current,0)} 7.15n 0)
+idlb dlb 0 pwl(0 0 1.1n 0 1.15n {max(first_read,0)*first_read_current}
++ 2.1n {max(first_read,0)*first_read_current} 2.15n 0
++ 6.1n 0 6.15n {max(read_current,0)} 7.1n {max(read_current,0)} 7.15n 0)
 
 xdut dl dlb prb sae q vdd vss sense_amp
 xwrite dr wde dl dlb vdd vss write_driver
@@ -51,11 +52,13 @@ set read_errors = 0
 set write_upsets = 0
 foreach value 1 -1
   set amplitude = 3.2e-6
+
+  * the second pass runs at the current that gave 90 mV in the first
   foreach pass 1 2
     let first_value = -$value
     let current_value = $value*$amplitude
-    alterparam first=$&first_value
-    alterparam current=$&current_value
+    alterparam first_read=$&first_value
+    alterparam read_current=$&current_value
     reset
     tran 10p 9n
     let half = v(vdd)[0]/2
@@ -122,8 +125,8 @@ set found_high = 0
 let step = 0
 while step lt 14
   let middle = ($low_current + $high_current)/2
-  alterparam first=-1
-  alterparam current=$&middle
+  alterparam first_read=-1
+  alterparam read_current=$&middle
   reset
   tran 10p 7.5n
   let half = v(vdd)[0]/2

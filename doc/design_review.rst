@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of sram256x1 was reviewed before design work by working concrete cases through it by hand.
+A second reading of the plan and the specification added R9 and R10. The table keeps each finding,
+its severity, the fix and the test or run that covers it. "Not run yet" marks a cover that exists
+as a bench or rule but has no recorded result at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write of 1 at (0,12) leaves DLB near VSS. The next cycle joins BLB of column 13 to it, the
+       shared charge writes cell (0,13) to 1, and a following read of 0 returns 1.
+     - Fatal
+     - DL and DLB have their own precharge and equaliser on PRB at the sense amplifier, whose
+       isolation devices stay open during precharge.
+     - rw_pattern reads (6,13) right after a write of 1 at (6,12), in both modes. march_func and
+       march_test at every corner.
+   * - R2
+     - Transparent input latches passed LPTEST low only when the tester changed it, 0.4 ns before
+       the edge, so a floating bit line had 0.2 ns to recover before the next row opened.
+     - Serious
+     - Edge-triggered input registers, and LPTEST low on the last access before a row change,
+       jump or exit, so the restore runs from the end of that access's window to the next edge.
+     - rw_pattern launches the first access after each row change at the datasheet setup time, up
+       and down, in test mode. Run at tt. ss and sf not run yet.
+   * - R3
+     - Neighbour columns held their precharge on through the word-line pulse and drew cell current,
+       which put test mode at 73 to 92% of functional energy.
+     - Serious
+     - The neighbour path is the OAI21 NOT(PR and (CS_j-1 or CS_j+1)), off while the window is open.
+     - energy prints the precharge-row and periphery energy beside the ratio and counts the time
+       points with a PCHB low while a word line is above VDD/2.
+   * - R4
+     - A planted slip moving a neighbour input could not fail any row.
+     - Fatal for the faults check
+     - The planted slip is column 5's NAND taking LPTEST from the supply, and rw_pattern walks row 6
+       away from column 5, changes row and reads (7,5) against opposite data.
+     - The [[fault]] entry tests/faults/column_nand_lptest_high.patch, caught by function_typical.
+   * - R5
+     - The CI time rested on an unmeasured simulation rate.
+     - Fatal on two cores
+     - The rate is measured on the first macro runs and recorded in the README, and cycle counts
+       are cut before any corner or row.
+     - README, section Simulation rate.
+   * - R6
+     - A mismatch bench printing only a zero error count cannot show that mismatch acts.
+     - Serious
+     - rw_mismatch also prints the smallest DL/DLB split at SAE and the far cell's node difference
+       at the end of each write.
+     - rw_mismatch, 20 seeds at sf_1p08V_m40C.
+   * - R7
+     - A circuit slip aimed at the model rows is tracked by the model, which is characterised from
+       the same slipped blocks.
+     - Minor
+     - The model's planted slip is the column NANDs taking LPTEST from VSS, aimed at energy_ratio.
+     - Not built yet; listed in signoff/pending.
+   * - R8
+     - Benches relied on cells they never wrote, which may settle at the metastable point.
+     - Minor
+     - Every macro bench sets all 512 storage nodes with .ic to a stated background, and prints the
+       count between 10% and 90% of VDD at the first capturing edge.
+     - The figure undecided of every macro bench.
+   * - R9
+     - A tester pause in test mode leaves unselected columns floating for microseconds. Both lines of
+       a column leak low, and the next access in the row opens cells onto two low lines.
+     - Serious
+     - The registered LPTEST is gated with the registered CE inside the macro, so a no-operation
+       cycle precharges every column. The datasheet limits the test-mode clock period, and the
+       clock must not stop in test mode.
+     - The gate is in the top level. A bench that pauses at ff_1p32V_105C and the model's leakage
+       of floating lines are not built yet; listed in signoff/pending.
+   * - R10
+     - The BIST's outputs to the macro had no input or output delays in the flow, so a BIST
+       flip-flop with 0.15 ns clock-to-output could break the macro's hold time unseen.
+     - Serious
+     - The flow is to constrain the BIST outputs with the macro's pin setup and hold, and Q with its
+       access times. rw_pattern also launches accesses at the datasheet hold time.
+     - rw_pattern's hold launches. The flow is not built yet; listed in signoff/pending.

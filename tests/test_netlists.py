@@ -1,0 +1,35 @@
+import pathlib
+
+from scripts import bench_include, core_netlist
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def test_committed_core_netlist_is_the_generators():
+    assert (ROOT / "spice/sram_core.spice").read_text() == core_netlist.netlist()
+
+
+def test_core_has_every_cell_and_column_once():
+    text = core_netlist.netlist()
+    assert sum(line.endswith(" bitcell") for line in text.split("\n")) == 256
+    assert sum(line.endswith(" precharge") for line in text.split("\n")) == 16
+
+
+def test_edge_columns_tie_their_missing_neighbour_low():
+    lines = [line.split() for line in core_netlist.netlist().split("\n") if line.startswith("xpre")]
+    assert lines[0][7:9] == ["VSS", "CS1"]
+    assert lines[15][7:9] == ["CS14", "VSS"]
+    assert lines[7][7:9] == ["CS6", "CS8"]
+
+
+def test_each_background_sets_all_512_nodes_once():
+    for name in bench_include.BACKGROUNDS:
+        text = bench_include.background(name)
+        assigned = [term.split("=")[0] for line in text.split("\n") if line.startswith(".ic") for term in line.split()[1:]]
+        assert len(assigned) == 512 and len(set(assigned)) == 512
+
+
+def test_rows_background_puts_opposite_data_in_rows_6_and_7():
+    text = bench_include.background("rows")
+    assert "v(xdut.xcore.xr6c5.q)={0*vdd}" in text
+    assert "v(xdut.xcore.xr7c5.q)={1*vdd}" in text
