@@ -16,7 +16,8 @@ build/bench/saves.spice: scripts/bench_include.py
 	python3 scripts/bench_include.py build/bench
 
 # xschem needs a private configuration folder, and runs started together need undo in memory
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) cells/xschemrc
+# a netlist holds the cells below it, so any schematic or symbol can change it
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) cells/xschemrc
 	@mkdir -p build/cells build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile cells/xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $(notdir $@) $<

@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/energy.vvp"] delay=500p
 
 * 2 x 33 accesses from edge 1, energy counted from edge 1 to edge 67
-.tran 0.2n 680n uic
+.tran 0.5n 680n uic
 
 .control
 set filetype=binary

@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/leakage.vvp"] delay=500p
 
 * four writes, then no-operation cycles; the current is averaged over the 2 ns before edge 8
-.tran 0.2n 84.9n uic
+.tran 0.5n 84.9n uic
 
 .control
 set filetype=binary

@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/march_test.vvp"] delay=500p
 
 * 80 accesses after the BIST starts, the last read strobed at edge 81
-.tran 0.2n 825n uic
+.tran 0.5n 825n uic
 
 .control
 set filetype=binary

@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/power.vvp"] delay=500p
 
 * 20 accesses from edge 1, power averaged from edge 1 to edge 21
-.tran 0.2n 215n uic
+.tran 0.5n 215n uic
 
 .control
 set filetype=binary

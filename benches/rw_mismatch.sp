@@ -4,7 +4,7 @@
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rw_mismatch.vvp"] delay=500p
 
 * 6 steps, the last read strobed at edge 7
-.tran 0.2n 75n uic
+.tran 0.5n 75n uic
 
 .control
 set filetype=binary

@@ -145,7 +145,7 @@ def energies(vectors, start, stop):
     """Supply energy of the whole macro and of its precharge row and array straps over [start, stop]."""
     time = vector(vectors, "time")
     supply = vector(vectors, "vdd")
-    current = -vector(vectors, "vdd#branch")
+    current = -vector(vectors, "i(vdd)")
     mask = (time >= start) & (time <= stop)
     if not start < stop or mask.sum() < 3:
         raise FigureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns holds too few points")
@@ -204,26 +204,27 @@ def write_margin(vectors, vdd, cell):
     return min(abs(at(time, q, fall) - at(time, qb, fall)) for fall in falls)
 
 
-def edge(edges, n):
-    if n >= len(edges):
-        raise FigureError(f"the run has {len(edges)} clock edges, edge {n} is needed")
-    return edges[n]
+def capture(edges, access):
+    """The clock edge that captures an access, counted from 1; the first edge captures the first access."""
+    if access > len(edges):
+        raise FigureError(f"the run has {len(edges)} clock edges, access {access} needs one more")
+    return edges[access - 1]
 
 
 def figures(bench, vectors, vdd):
     edges = clock_edges(vectors, vdd)
-    found = {"undecided": undecided(vectors, vdd, edge(edges, 1))}
+    found = {"undecided": undecided(vectors, vdd, capture(edges, 1))}
     if bench in ("rw_pattern", "rw_mismatch", "march_func", "march_test", "access", "power"):
         found["reads"], found["errors"] = read_errors(vectors, vdd)
     if bench == "rw_mismatch":
         found["split_mv"] = read_splits(vectors, vdd) * 1e3
         found["write_node_mv"] = write_margin(vectors, vdd, "xr15c15") * 1e3
     if bench == "access":
-        found["tacc_ns"] = access_time(vectors, vdd, [edge(edges, 4), edge(edges, 6)]) * 1e9
+        found["tacc_ns"] = access_time(vectors, vdd, [capture(edges, 4), capture(edges, 6)]) * 1e9
     if bench == "energy":
         operations = 33
-        functional = energies(vectors, edge(edges, 1), edge(edges, 1 + operations))
-        test = energies(vectors, edge(edges, 1 + operations), edge(edges, 1 + 2 * operations))
+        functional = energies(vectors, capture(edges, 1), capture(edges, 1 + operations))
+        test = energies(vectors, capture(edges, 1 + operations), capture(edges, 1 + 2 * operations))
         for mode, parts in (("func", functional), ("test", test)):
             found[f"{mode}_fj"] = parts["total"] / operations * 1e15
             found[f"{mode}_precharge_fj"] = parts["precharge"] / operations * 1e15
@@ -232,7 +233,7 @@ def figures(bench, vectors, vdd):
         found["overlaps"] = precharge_overlaps(vectors, vdd)
     if bench == "power":
         cycles = 20
-        parts = energies(vectors, edge(edges, 1), edge(edges, 1 + cycles))
+        parts = energies(vectors, capture(edges, 1), capture(edges, 1 + cycles))
         found["power_mw"] = parts["total"] / (cycles * PERIOD) * 1e3
     if bench == "leakage":
         time = vector(vectors, "time")

@@ -8,8 +8,9 @@ def write_raw(path, vectors):
     lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
     for index, name in enumerate(names):
-        kind = "time" if name == "time" else "current" if "#branch" in name else "voltage"
-        lines.append(f"\t{index}\t{name}\t{kind}")
+        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        shown = f"v({name})" if kind == "voltage" else name
+        lines.append(f"\t{index}\t{shown}\t{kind}")
     with open(path, "wb") as handle:
         handle.write(("\n".join(lines) + "\nBinary:\n").encode())
         handle.write(table.astype("<f8").tobytes())

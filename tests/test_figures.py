@@ -87,7 +87,7 @@ def test_undecided_needs_every_node(tmp_path):
 def supplies(time, total_ma, precharge_ma, array_ma):
     return {
         "vdd": np.full_like(time, VDD),
-        "vdd#branch": -np.asarray(total_ma) * 1e-3,
+        "i(vdd)": -np.asarray(total_ma) * 1e-3,
         "xdut.vddpre": VDD - np.asarray(precharge_ma) * 1e-3 * figures.STRAP_OHMS,
         "xdut.vddarray": VDD - np.asarray(array_ma) * 1e-3 * figures.STRAP_OHMS,
     }
@@ -211,3 +211,11 @@ def test_missing_vector_fails(tmp_path):
 def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
     assert figures.main(["rw_pattern", "--raw", str(tmp_path / "none.raw"), "--vdd", "1.2"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_capture_counts_accesses_from_the_first_edge():
+    edges = [5e-9, 15e-9, 25e-9]
+    assert figures.capture(edges, 1) == 5e-9
+    assert figures.capture(edges, 3) == 25e-9
+    with pytest.raises(figures.FigureError):
+        figures.capture(edges, 4)
