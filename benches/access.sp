@@ -3,8 +3,8 @@
 .include build/bench/background_zero.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/access.vvp"] delay=500p
 
-* a finer step for the edge times, 6 accesses
-.tran 20p 75n uic
+* 6 accesses
+.tran 0.1n 75n uic
 
 .control
 set filetype=binary

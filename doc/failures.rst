@@ -62,3 +62,12 @@ Icarus limits in the tester
 In Icarus 13, $isunknown on a 33-bit concatenation returned 1 wrongly, string parameters could not
 be passed to an instance, and a string variable in a case statement failed at run time. The tester
 uses a reduction XOR to test for unknown values and 64-bit vector parameters.
+
+Time step too small in the long benches
+---------------------------------------
+
+ngspice lowers trtol from 7 to 1 when XSPICE devices are present, and the tester's bridges are such
+devices. With trtol set back to 7 to save time, the energy bench stopped at 15 ns under gear and the
+March bench at 155 ns at ss_1p08V_m40C under the trapezoidal rule, each with a time step too small.
+The benches now run with ngspice's default trapezoidal rule and trtol of 1, under which both ran to
+the end.
