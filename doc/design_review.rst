@@ -3,8 +3,8 @@ Design review
 
 The plan of sram256x1 was reviewed before design work by working concrete cases through it by hand.
 A second reading of the plan and the specification added R9 and R10. The table keeps each finding,
-its severity, the fix and the test or run that covers it. "Not run yet" marks a cover that exists
-as a bench or rule but has no recorded result at the corner named.
+its severity, the fix and the test or run that covers it. The CI run named in the README made every
+figure quoted here, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ as a bench or rule but has no recorded result at the corner named.
      - Edge-triggered input registers, and LPTEST low on the last access before a row change,
        jump or exit, so the restore runs from the end of that access's window to the next edge.
      - rw_pattern launches the first access after each row change at the datasheet setup time, up
-       and down, in test mode. Run at tt. ss and sf not run yet.
+       and down, in test mode. 0 read errors at all five corners in the CI run.
    * - R3
      - Neighbour columns held their precharge on through the word-line pulse and drew cell current,
        which put test mode at 73 to 92% of functional energy.
@@ -42,7 +42,11 @@ as a bench or rule but has no recorded result at the corner named.
      - A planted slip moving a neighbour input could not fail any row.
      - Fatal for the faults check
      - The planted slip is column 5's NAND taking LPTEST from the supply, and rw_pattern walks row 6
-       away from column 5, changes row and reads (7,5) against opposite data.
+       away from column 5, opens row 7 at column 8 and then reads (7,5) against opposite data. A
+       first version read (7,5) straight after the row change, where the few tenths of a
+       nanosecond of precharge left after the clock edge restored column 5 in some runs and the
+       slip went uncaught. Opening row 7 elsewhere first lets the discharged line overwrite cell
+       (7,5) for a whole word-line pulse.
      - The [[fault]] entry tests/faults/column_nand_lptest_high.patch, caught by function_typical.
    * - R5
      - The CI time rested on an unmeasured simulation rate.

@@ -42,7 +42,36 @@ schematic netlists with estimated wire loads; the core is not drawn yet, so no f
 A dash means the row has not been run at that corner. The runs are named in the notes below the
 table.
 
-RESULTS_TABLE
+| Row | Limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
+|---|---|---|---|---|---|---|
+| function_typical: read errors of rw_pattern | 0 | 0 of 19 reads, met | | | | |
+| function_corners: read errors of rw_pattern | 0 | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met |
+| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 | | | | 0 in every seed, met; smallest DL/DLB split 130 mV | |
+| march_functional: read errors of March C- | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
+| march_test_mode: read errors of March C- in test mode | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
+| access_time: clock edge to Q | at most 4 ns | 1.56 ns, met | 2.11 ns, met | 1.34 ns, met | 1.71 ns, met | 2.18 ns, met |
+| read_snm: mean minus 3 sigma at 1.08 V, 50 seeds | at least 60 mV | 147.2 mV, met | 195.4 mV, met | 79.3 mV, met | 190.8 mV, met | 88.7 mV, met |
+| energy_ratio: test-mode energy as a share of functional | at most 75% | 70.1%, met | | | | |
+| energy_ratio_stretch | at most 60% | 70.1%, missed (stretch, gates nothing) | | | | |
+| standby_leakage: array current | at most 1 uA | | | 0.960 uA, met | | |
+| functional_power at 100 MHz | at most 0.15 mW | 0.109 mW, met | | | | |
+| model_energy_functional | within 15% | not built | | | | |
+| model_energy_test | within 15% | not built | | | | |
+| bist_bench, bist_reset, bist_routing, bist slack rows | | not built | | | | |
+
+Every figure above comes from the CI run recorded under Simulation rate (`make test` in a clean clone,
+`signoff run signoff/sram256x1.toml`), on the schematic. The planted fault in which column 5's NAND
+takes LPTEST from the supply gave 2 read errors in rw_pattern at tt_1p20V_25C in a design run of the
+patched copy, so function_typical catches it; the faults check of CI plants it again. The energy bench measures 957 fJ an operation in functional mode and 671 fJ in test mode. The
+precharge row draws 305 fJ and 87 fJ of these, and the periphery 651 fJ and 582 fJ, so
+the fixed periphery, not the precharge row, keeps the ratio above the 60% stretch. No PCHB is low while a word line is above
+VDD/2 in either mode. The undecided count of storage nodes at the first capturing edge is 0 in every
+macro run.
+
+The benches launch each access 1.0 ns after the previous edge, or at 0.3 ns before its edge (the
+setup time used by the benches) or 0.2 ns after the previous edge (the hold time), as the sequence
+in tests/cases says. Those are the setup and hold times that the datasheet will state. The input
+register alone needs at most 0.07 ns of setup and 0.05 ns of hold at every corner (benches/dff_timing.sp).
 
 ## Tools
 
@@ -58,7 +87,24 @@ signoff/pending, which the test command prints.
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
-SIMULATION_RATE
+## Simulation rate
+
+The whole macro holds 2,578 devices. Its simulation rate was measured on the first macro runs, one
+ngspice thread each with six runs sharing eight cores, under the settings that CI uses (trapezoidal
+rule, trtol of 1 with the co-simulated tester, KLU, a 0.5 ns step limit):
+
+| Run | Corner | Cycles | Wall time | Seconds per 10 ns cycle |
+|---|---|---|---|---|
+| energy | tt_1p20V_25C | 68 | 18 min 25 s | 16.3 |
+| march_func | ss_1p08V_m40C | 82.5 | 19 min 53 s | 14.5 |
+
+Both rates exceed the 6 s a cycle that the plan allowed, so the cycle counts were reviewed first.
+March C- over eight words needs its 80 accesses and the energy bench its 66, and the remaining benches
+run 6 to 24 accesses that each exercise a listed case, so no count was cut.
+
+A whole `.ci/run` in a clean clone took 57 min 16 s on eight cores, or 330 CPU minutes, of which
+the March benches took about half. A machine with two cores would need about 165 minutes, over CI's
+120, so the CI time stays an open item in signoff/pending.
 
 ## Files
 
