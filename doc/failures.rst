@@ -74,3 +74,11 @@ devices. With trtol set back to 7 to save time, the energy bench stopped at 15 n
 March bench at 155 ns at ss_1p08V_m40C under the trapezoidal rule, each with a time step too small.
 The benches now run with ngspice's default trapezoidal rule and trtol of 1, under which both ran to
 the end.
+Stale cell netlist in the macro
+-------------------------------
+
+The first leakage run of the macro at ff_1p32V_105C gave 1.48 uA of array current against 1 uA. The
+netlist of the full bit cell was older than its half-cell schematic, because the make rule of each
+netlist depended only on its own schematic, so the macro still simulated the first-cut cell. Each
+netlist now depends on every schematic and symbol. With the current cell the same run gives
+0.96 uA, the figure of the CI run.
