@@ -33,7 +33,7 @@ figure quoted here, on the schematic.
        and down, in test mode. 0 read errors at all five corners in the CI run.
    * - R3
      - Neighbour columns held their precharge on through the word-line pulse and drew cell current,
-       which put test mode at 73 to 92% of functional energy.
+       which put test mode at 73 to 92% of functional energy in the review's hand calculation.
      - Serious
      - The neighbour path is the OAI21 NOT(PR and (CS_j-1 or CS_j+1)), off while the window is open.
      - energy prints the precharge-row and periphery energy beside the ratio and counts the time
