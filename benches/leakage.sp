@@ -1,5 +1,6 @@
 * leakage: array standby current after writes, taken at the quiet end of a no-operation cycle
 .include benches/include/macro_bench.spice
+.include benches/include/clock.spice
 .include build/bench/background_checker.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/leakage.vvp"] delay=500p
 

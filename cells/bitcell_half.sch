@@ -9,8 +9,8 @@ S {}
 E {}
 T {pull-up 0.2/0.35, long so that it leaks about 0.4 nA at ff and 105 C
 and stays weak against the access device in a write} -160 -205 0 0 0.2 0.2 {}
-T {pull-down 0.25/0.13, 1.25 times the access width, sets the read SNM
-at the ff corner, and a wider one leaks more} -160 90 0 0 0.2 0.2 {}
+T {pull-down 0.35/0.13, 1.75 times the access width, for 100 mV of read SNM
+at ff; a longer channel leaks more here (reverse short-channel effect)} -160 90 0 0 0.2 0.2 {}
 T {access 0.2/0.13, where the NMOS leaks least at ff and 105 C
 (narrower or longer leaks more)} 140 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP l=0.35u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -20,9 +20,9 @@ C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=OUT}
 C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MN l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=MN l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+as=0.119p ad=0.119p ps=1.38u pd=1.38u}
 C {lab_pin.sym} 20 10 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} -20 40 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 70 0 1 {name=l7 lab=VSS}

@@ -79,8 +79,8 @@ figure quoted here, on the schematic.
      - The registered LPTEST is gated with the registered CE inside the macro, so a no-operation
        cycle precharges every column. The datasheet limits the test-mode clock period, and the
        clock must not stop in test mode.
-     - The gate is in the top level. A bench that pauses at ff_1p32V_105C and the model's leakage
-       of floating lines are not built yet; listed in signoff/pending.
+     - The gate is in the top level. test_pause (R14) pauses at ff_1p32V_105C. The model's
+       floating lines are not built yet; listed in signoff/pending.
    * - R10
      - The BIST's outputs to the macro had no input or output delays in the flow, so a BIST
        flip-flop with 0.15 ns clock-to-output could break the macro's hold time unseen.
@@ -88,3 +88,46 @@ figure quoted here, on the schematic.
      - The flow is to constrain the BIST outputs with the macro's pin setup and hold, and Q with its
        access times. rw_pattern also launches accesses at the datasheet hold time.
      - rw_pattern's hold launches. The flow is not built yet; listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut, as landed, was read again from its netlists and from rw_pattern at tt_1p20V_25C.
+Four findings followed. Figures marked extracted come from the CI run named in the README, with the
+drawn core, and the others from the design runs named in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Standby leakage left a 4% margin at ff_1p32V_105C, which drawn junctions could take away.
+     - Serious
+     - The leakage figure read the strap current through the drawn 1 ohm, 27% high at 105 C; it
+       now reads the strap resistor's current. The precharge row's control logic went to 0.2 um
+       NMOS and 0.25 um PMOS channels. Longer cell channels leak more in this kit and were not used.
+     - leakage at ff_1p32V_105C, extracted.
+   * - R12
+     - Read SNM, mean minus 3 sigma, was 79 mV at ff against an aim of 100 mV.
+     - Minor
+     - The pull-down went from 0.25/0.13 um to 0.35/0.13 um, a cell ratio of 1.75.
+     - snm at every corner, 50 seeds; write_far and rw_mismatch for the far-cell write.
+   * - R13
+     - The selected line swung far more than the sense amplifier needs before SAE fired.
+     - Minor
+     - SAE at 5d left only 38 mV at ss_1p08V_m40C on the extracted core, so SAE stays at 6d. The
+       read window now closes on SAE at 6d instead of 7d, and writes keep the window to 7d. The split
+       at SAE is printed at every corner by access.
+     - access at every corner and rw_mismatch at sf_1p08V_m40C, 20 seeds, extracted.
+   * - R14
+     - A pause of the clock in test mode was not simulated.
+     - Serious
+     - test_pause holds the clock low between two test-mode accesses of a row for 100 ns to 20 us,
+       with a lone opposite cell in each column, and reads the row back. No pause gives an error, so
+       the project's row test_mode_pause holds the longest pause, 20 us, clean.
+     - test_pause at ff_1p32V_105C in CI, and at fs_1p08V_105C in a design run.

@@ -82,3 +82,57 @@ netlist of the full bit cell was older than its half-cell schematic, because the
 netlist depended only on its own schematic, so the macro still simulated the first-cut cell. Each
 netlist now depends on every schematic and symbol. With the current cell the same run gives
 0.96 uA, the figure of the CI run.
+
+Strap current read from the drawn resistance
+--------------------------------------------
+
+The leakage and energy figures divided the drop across each 1 ohm supply strap by 1 ohm. The kit's
+Rparasitic carries a corner factor and a temperature coefficient of 0.00353 per kelvin, so at 105 C
+the strap is about 1.27 ohm and the array current read 27% high. The leakage bench gave 0.960 uA at
+ff_1p32V_105C, where an operating point of the core alone with the same models gave 0.746 uA. The
+figures now read the current of each strap resistor from the simulator.
+
+Longer channels leak more
+-------------------------
+
+A longer channel on the pull-down or access device was tried first to widen the leakage margin. In
+decks of one device at ff_1p32V_105C with the kit's models, a 0.2 um NMOS leaks 0.87 nA at L = 0.13
+um, 1.32 nA at 0.15 um, 3.02 nA at 0.2 um and 9.85 nA at 0.5 um, because the kit's NMOS has a strong
+reverse short-channel effect, and a 0.15 um NMOS leaks more than a 0.2 um one. Only the PMOS leaks
+less with length (1.90 nA at 0.13 um, 0.26 nA at 0.5 um for 0.2 um wide). The cell keeps minimum
+length NMOS, and the margin came from the precharge row's control logic, whose NMOS went to
+0.2/0.13 um and whose PMOS to L = 0.25 um, cutting its leakage from about 10 nA to 5 nA a column.
+
+Sense enable pulsing at start-up
+--------------------------------
+
+With SAE moved to 5d, rw_mismatch at sf_1p08V_m40C on the schematic printed a smallest split of 0.08
+mV in 6 of 20 seeds, with no read error. The delay chain settles from zero at the start of each run
+and, in some seeds, pulsed SAE at 0.6 ns with no read behind it. The split is now taken only at SAE
+edges after the first capturing clock edge.
+
+Sense enable at 5d too early on the drawn core
+----------------------------------------------
+
+SAE was moved from 6d to 5d, with the read window closing on it, to cut the read swing. On the
+schematic the split at SAE was 126 mV at ss_1p08V_m40C (access), but on the extracted core it fell
+to 38 mV at ss_1p08V_m40C and 46 mV at sf_1p08V_m40C, below six offset sigmas. The word line reaches
+half the supply 1.28 ns after the clock edge at ss, only 0.19 ns before SAE at 5d, because the delay
+chain does not track the decoder and word-line driver. SAE stays at 6d, where the same runs gave 190
+mV at ss and 200 mV at sf, and the read window now closes on it at 6d rather than at 7d.
+
+Write window at 5d too short
+----------------------------
+
+Closing the word line at 5d for writes as well left a 0.45 ns WDE pulse at sf_1p08V_m40C, against a
+far-cell write time of 0.40 ns at ss_1p08V_m40C in benches/write_far.sp on the schematic. Writes
+keep the window to 7d through a second input of the window gate, and only reads close early.
+
+Time step too small in the energy bench
+---------------------------------------
+
+With the extracted core, the energy bench at tt_1p20V_25C stopped at 576 ns with a time step too
+small at node Q, as SAE fired on a test-mode read that dozens of earlier reads had passed. The same
+deck with a 10 Gohm shunt from every node to ground (ngspice's rshunt) ran to the end, and the shunts
+draw under 3 fJ an operation against about 750 fJ. The option is set in the energy deck alone, so the
+leakage figure carries no shunt current.

@@ -13,29 +13,31 @@ BACKGROUNDS = {
 }
 
 
+# The benches simulate the extracted core, a flat netlist that names net n of instance x as x_n.
 def storage_nodes():
-    return [f"xdut.xcore.xr{r}c{c}.{side}" for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb")]
+    return [f"xdut.xcore.xr{r}c{c}_{side}" for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb")]
 
 
-def background(name):
+def background(name, core="xdut.xcore"):
     value = BACKGROUNDS[name]
     lines = [f"* storage nodes of every cell, background {name}; typed out by scripts/bench_include.py"]
     for r in range(ROWS):
         terms = []
         for c in range(COLUMNS):
             bit = value(r, c)
-            terms.append(f"v(xdut.xcore.xr{r}c{c}.q)={{{bit}*vdd}}")
-            terms.append(f"v(xdut.xcore.xr{r}c{c}.qb)={{{1 - bit}*vdd}}")
+            terms.append(f"v({core}.xr{r}c{c}_q)={{{bit}*vdd}}")
+            terms.append(f"v({core}.xr{r}c{c}_qb)={{{1 - bit}*vdd}}")
         for start in range(0, len(terms), 8):
             lines.append(".ic " + " ".join(terms[start:start + 8]))
     return "\n".join(lines) + "\n"
 
 
 def saves():
-    names = ["clk", "q", "check", "expect", "vdd", "i(vdd)", "xdut.vddpre", "xdut.vddarray",
+    names = ["clk", "q", "check", "expect", "vdd", "i(vdd)", "@r.xdut.xstrappre.r1[i]",
+             "@r.xdut.xstraparray.r1[i]",
              "xdut.dl", "xdut.dlb", "xdut.sae", "xdut.wde", "xdut.prb"]
     names += [f"xdut.wl{r}" for r in range(ROWS)]
-    names += [f"xdut.xcore.xpre{c}.pchb" for c in range(COLUMNS)]
+    names += [f"xdut.xcore.xpre{c}_pchb" for c in range(COLUMNS)]
     names += storage_nodes()
     lines = ["* vectors the figures need; typed out by scripts/bench_include.py"]
     for start in range(0, len(names), 8):
@@ -48,4 +50,7 @@ if __name__ == "__main__":
     folder.mkdir(parents=True, exist_ok=True)
     for name in BACKGROUNDS:
         (folder / f"background_{name}.spice").write_text(background(name))
+
+    # the core's own bench holds the core alone as xcore
+    (folder / "background_core_checker.spice").write_text(background("checker", "xcore"))
     (folder / "saves.spice").write_text(saves())

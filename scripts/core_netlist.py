@@ -4,14 +4,6 @@ import sys
 
 ROWS = COLUMNS = 16
 
-# estimated Metal2 loads, 0.2 fF/um, cell pitch 2.5 um along the bit line and 3.5 um along the word line
-BIT_LINE_WIRE_FF = 8
-WORD_LINE_WIRE_FF = 11
-GLOBAL_LINE_WIRE_FF = 11
-
-# column selects run the height of the array to the precharge row
-SELECT_LINE_WIRE_FF = 8
-
 
 def ports():
     names = [f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)]
@@ -49,17 +41,6 @@ def netlist():
         lines.append(f"xpre{c} BL{c} BLB{c} PRB PR LPR CSB{c} {left} {right} VDDPRE VSS precharge")
     lines.append("")
 
-    lines.append("* wire loads")
-    for c in range(COLUMNS):
-        lines.append(f"xwbl{c} BL{c} VSS cparasitic c={BIT_LINE_WIRE_FF}f")
-        lines.append(f"xwblb{c} BLB{c} VSS cparasitic c={BIT_LINE_WIRE_FF}f")
-    for r in range(ROWS):
-        lines.append(f"xwwl{r} WL{r} VSS cparasitic c={WORD_LINE_WIRE_FF}f")
-    for c in range(COLUMNS):
-        lines.append(f"xwcs{c} CS{c} VSS cparasitic c={SELECT_LINE_WIRE_FF}f")
-        lines.append(f"xwcsb{c} CSB{c} VSS cparasitic c={SELECT_LINE_WIRE_FF}f")
-    for name in ("PR", "PRB", "LPR"):
-        lines.append(f"xw{name.lower()} {name} VSS cparasitic c={GLOBAL_LINE_WIRE_FF}f")
     lines += [".ends sram_core", ""]
     return "\n".join(lines)
 

@@ -9,7 +9,11 @@ import numpy as np
 RAW = "result.raw"
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
-STRAP_OHMS = 1.0
+
+# Strap currents are read from the strap resistors themselves. Their kit model carries a corner factor
+# and a temperature coefficient, so a drop divided by the drawn 1 ohm reads 27% high at 105 C.
+PRECHARGE_STRAP = "i(@r.xdut.xstrappre.r1[i])"
+ARRAY_STRAP = "i(@r.xdut.xstraparray.r1[i])"
 
 # a read error is a Q more than 10% of VDD away from the expected rail
 READ_TOLERANCE = 0.1
@@ -116,7 +120,7 @@ def clock_edges(vectors, vdd):
 def undecided(vectors, vdd, instant):
     """Storage nodes between 10% and 90% of VDD at the start of the measured interval."""
     time = vector(vectors, "time")
-    nodes = sorted(name for name in vectors if name.startswith("xdut.xcore.xr") and name.endswith((".q", ".qb")))
+    nodes = sorted(name for name in vectors if name.startswith("xdut.xcore.xr") and name.endswith(("_q", "_qb")))
     if len(nodes) != 512:
         raise FigureError(f"{len(nodes)} storage nodes saved, 512 expected")
     values = [at(time, vectors[name], instant) for name in nodes]
@@ -155,14 +159,14 @@ def energies(vectors, start, stop):
         values = np.interp(grid, time, power)
         return float(np.trapezoid(values, grid))
 
-    precharge = (supply - vector(vectors, "xdut.vddpre")) / STRAP_OHMS * supply
-    array = (supply - vector(vectors, "xdut.vddarray")) / STRAP_OHMS * supply
+    precharge = vector(vectors, PRECHARGE_STRAP) * supply
+    array = vector(vectors, ARRAY_STRAP) * supply
     return {"total": integral(supply * current), "precharge": integral(precharge), "array": integral(array)}
 
 
 def precharge_overlaps(vectors, vdd):
     """Time points at which any PCHB is low while any word line is above VDD/2."""
-    pchb = [vectors[name] for name in vectors if name.startswith("xdut.xcore.xpre") and name.endswith(".pchb")]
+    pchb = [vectors[name] for name in vectors if name.startswith("xdut.xcore.xpre") and name.endswith("_pchb")]
     lines = [vectors[name] for name in vectors if name.startswith("xdut.wl")]
     if len(pchb) != 16 or len(lines) != 16:
         raise FigureError(f"{len(pchb)} PCHB and {len(lines)} word lines saved, 16 of each expected")
@@ -183,11 +187,16 @@ def access_time(vectors, vdd, edges):
     return worst
 
 
-def read_splits(vectors, vdd):
-    """Smallest DL/DLB split at each rising edge of SAE."""
+def read_splits(vectors, vdd, start):
+    """Smallest DL/DLB split at each rising edge of SAE after start.
+
+    The delay chain settles from zero at the start of a run and may pulse SAE once before the first
+    clock edge, with no read behind it.
+    """
     time = vector(vectors, "time")
     dl, dlb = vector(vectors, "xdut.dl"), vector(vectors, "xdut.dlb")
     fires = rising_edges(time, vector(vectors, "xdut.sae"), vdd / 2)
+    fires = fires[fires > start]
     if fires.size == 0:
         raise FigureError("the sense amplifier never fired")
     return min(abs(at(time, dl, fire) - at(time, dlb, fire)) for fire in fires)
@@ -200,7 +209,7 @@ def write_margin(vectors, vdd, cell):
     falls = rising_edges(time, -wde, -vdd / 2)
     if falls.size == 0:
         raise FigureError("no write happened")
-    q, qb = vector(vectors, f"xdut.xcore.{cell}.q"), vector(vectors, f"xdut.xcore.{cell}.qb")
+    q, qb = vector(vectors, f"xdut.xcore.{cell}_q"), vector(vectors, f"xdut.xcore.{cell}_qb")
     return min(abs(at(time, q, fall) - at(time, qb, fall)) for fall in falls)
 
 
@@ -216,8 +225,9 @@ def figures(bench, vectors, vdd):
     found = {"undecided": undecided(vectors, vdd, capture(edges, 1))}
     if bench in ("rw_pattern", "rw_mismatch", "march_func", "march_test", "access", "power"):
         found["reads"], found["errors"] = read_errors(vectors, vdd)
+    if bench in ("rw_mismatch", "access"):
+        found["split_mv"] = read_splits(vectors, vdd, capture(edges, 1)) * 1e3
     if bench == "rw_mismatch":
-        found["split_mv"] = read_splits(vectors, vdd) * 1e3
         found["write_node_mv"] = write_margin(vectors, vdd, "xr15c15") * 1e3
     if bench == "access":
         found["tacc_ns"] = access_time(vectors, vdd, [capture(edges, 4), capture(edges, 6)]) * 1e9

@@ -56,8 +56,8 @@ xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 xsense DL DLB PRB SAE Q VDD VSS sense_amp
 xwrite DR WDE DL DLB VDD VSS write_driver
 
-* The precharge row and the cells take their supply through their own 1 ohm Metal straps.
-* The drop across each strap gives the benches the core's share of the supply charge.
+* The precharge row and the cells take their supply through their own 1 ohm Metal straps, whose
+* currents give the benches the core's share of the supply charge.
 xstrappre VDD VDDPRE Rparasitic r=1
 xstraparray VDD VDDARRAY Rparasitic r=1
 .ends sram256x1

@@ -285,88 +285,4 @@ xpre13 BL13 BLB13 PRB PR LPR CSB13 CS12 CS14 VDDPRE VSS precharge
 xpre14 BL14 BLB14 PRB PR LPR CSB14 CS13 CS15 VDDPRE VSS precharge
 xpre15 BL15 BLB15 PRB PR LPR CSB15 CS14 VSS VDDPRE VSS precharge
 
-* wire loads
-xwbl0 BL0 VSS cparasitic c=8f
-xwblb0 BLB0 VSS cparasitic c=8f
-xwbl1 BL1 VSS cparasitic c=8f
-xwblb1 BLB1 VSS cparasitic c=8f
-xwbl2 BL2 VSS cparasitic c=8f
-xwblb2 BLB2 VSS cparasitic c=8f
-xwbl3 BL3 VSS cparasitic c=8f
-xwblb3 BLB3 VSS cparasitic c=8f
-xwbl4 BL4 VSS cparasitic c=8f
-xwblb4 BLB4 VSS cparasitic c=8f
-xwbl5 BL5 VSS cparasitic c=8f
-xwblb5 BLB5 VSS cparasitic c=8f
-xwbl6 BL6 VSS cparasitic c=8f
-xwblb6 BLB6 VSS cparasitic c=8f
-xwbl7 BL7 VSS cparasitic c=8f
-xwblb7 BLB7 VSS cparasitic c=8f
-xwbl8 BL8 VSS cparasitic c=8f
-xwblb8 BLB8 VSS cparasitic c=8f
-xwbl9 BL9 VSS cparasitic c=8f
-xwblb9 BLB9 VSS cparasitic c=8f
-xwbl10 BL10 VSS cparasitic c=8f
-xwblb10 BLB10 VSS cparasitic c=8f
-xwbl11 BL11 VSS cparasitic c=8f
-xwblb11 BLB11 VSS cparasitic c=8f
-xwbl12 BL12 VSS cparasitic c=8f
-xwblb12 BLB12 VSS cparasitic c=8f
-xwbl13 BL13 VSS cparasitic c=8f
-xwblb13 BLB13 VSS cparasitic c=8f
-xwbl14 BL14 VSS cparasitic c=8f
-xwblb14 BLB14 VSS cparasitic c=8f
-xwbl15 BL15 VSS cparasitic c=8f
-xwblb15 BLB15 VSS cparasitic c=8f
-xwwl0 WL0 VSS cparasitic c=11f
-xwwl1 WL1 VSS cparasitic c=11f
-xwwl2 WL2 VSS cparasitic c=11f
-xwwl3 WL3 VSS cparasitic c=11f
-xwwl4 WL4 VSS cparasitic c=11f
-xwwl5 WL5 VSS cparasitic c=11f
-xwwl6 WL6 VSS cparasitic c=11f
-xwwl7 WL7 VSS cparasitic c=11f
-xwwl8 WL8 VSS cparasitic c=11f
-xwwl9 WL9 VSS cparasitic c=11f
-xwwl10 WL10 VSS cparasitic c=11f
-xwwl11 WL11 VSS cparasitic c=11f
-xwwl12 WL12 VSS cparasitic c=11f
-xwwl13 WL13 VSS cparasitic c=11f
-xwwl14 WL14 VSS cparasitic c=11f
-xwwl15 WL15 VSS cparasitic c=11f
-xwcs0 CS0 VSS cparasitic c=8f
-xwcsb0 CSB0 VSS cparasitic c=8f
-xwcs1 CS1 VSS cparasitic c=8f
-xwcsb1 CSB1 VSS cparasitic c=8f
-xwcs2 CS2 VSS cparasitic c=8f
-xwcsb2 CSB2 VSS cparasitic c=8f
-xwcs3 CS3 VSS cparasitic c=8f
-xwcsb3 CSB3 VSS cparasitic c=8f
-xwcs4 CS4 VSS cparasitic c=8f
-xwcsb4 CSB4 VSS cparasitic c=8f
-xwcs5 CS5 VSS cparasitic c=8f
-xwcsb5 CSB5 VSS cparasitic c=8f
-xwcs6 CS6 VSS cparasitic c=8f
-xwcsb6 CSB6 VSS cparasitic c=8f
-xwcs7 CS7 VSS cparasitic c=8f
-xwcsb7 CSB7 VSS cparasitic c=8f
-xwcs8 CS8 VSS cparasitic c=8f
-xwcsb8 CSB8 VSS cparasitic c=8f
-xwcs9 CS9 VSS cparasitic c=8f
-xwcsb9 CSB9 VSS cparasitic c=8f
-xwcs10 CS10 VSS cparasitic c=8f
-xwcsb10 CSB10 VSS cparasitic c=8f
-xwcs11 CS11 VSS cparasitic c=8f
-xwcsb11 CSB11 VSS cparasitic c=8f
-xwcs12 CS12 VSS cparasitic c=8f
-xwcsb12 CSB12 VSS cparasitic c=8f
-xwcs13 CS13 VSS cparasitic c=8f
-xwcsb13 CSB13 VSS cparasitic c=8f
-xwcs14 CS14 VSS cparasitic c=8f
-xwcsb14 CSB14 VSS cparasitic c=8f
-xwcs15 CS15 VSS cparasitic c=8f
-xwcsb15 CSB15 VSS cparasitic c=8f
-xwpr PR VSS cparasitic c=11f
-xwprb PRB VSS cparasitic c=11f
-xwlpr LPR VSS cparasitic c=11f
 .ends sram_core

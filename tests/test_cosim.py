@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SEQUENCES = ["rw_pattern", "rw_mismatch", "access", "energy", "leakage", "power"]
+SEQUENCES = ["rw_pattern", "rw_mismatch", "access", "energy", "leakage", "power", "test_pause"]
 
 # launch of each access at the macro pins, in ps after the edge before its capturing edge
 LAUNCH = {"late": 1000, "setup": 9700, "hold": 200}
@@ -196,6 +196,7 @@ def test_sequence_lengths():
     assert lengths["energy"] == 66
     assert lengths["power"] == 20
     assert lengths["rw_mismatch"] == 6 and lengths["access"] == 6
+    assert lengths["test_pause"] == 24
 
 
 @pytest.mark.parametrize("program", ["march_func", "march_test"])

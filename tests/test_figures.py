@@ -26,8 +26,8 @@ def storage(time, middle=()):
     for r in range(16):
         for c in range(16):
             value = VDD / 2 if (r, c) in middle else VDD * ((r + c) % 2)
-            nodes[f"xdut.xcore.xr{r}c{c}.q"] = np.full_like(time, value)
-            nodes[f"xdut.xcore.xr{r}c{c}.qb"] = np.full_like(time, VDD - value if (r, c) not in middle else VDD / 2)
+            nodes[f"xdut.xcore.xr{r}c{c}_q"] = np.full_like(time, value)
+            nodes[f"xdut.xcore.xr{r}c{c}_qb"] = np.full_like(time, VDD - value if (r, c) not in middle else VDD / 2)
     return nodes
 
 
@@ -78,7 +78,7 @@ def test_undecided_counts_middle_nodes(tmp_path):
 def test_undecided_needs_every_node(tmp_path):
     time = timeline(3)
     nodes = storage(time)
-    nodes.pop("xdut.xcore.xr7c7.qb")
+    nodes.pop("xdut.xcore.xr7c7_qb")
     vectors = raw(tmp_path, {"time": time, "clk": clock(time), **nodes})
     with pytest.raises(figures.FigureError):
         figures.undecided(vectors, VDD, edge(1))
@@ -88,8 +88,8 @@ def supplies(time, total_ma, precharge_ma, array_ma):
     return {
         "vdd": np.full_like(time, VDD),
         "i(vdd)": -np.asarray(total_ma) * 1e-3,
-        "xdut.vddpre": VDD - np.asarray(precharge_ma) * 1e-3 * figures.STRAP_OHMS,
-        "xdut.vddarray": VDD - np.asarray(array_ma) * 1e-3 * figures.STRAP_OHMS,
+        figures.PRECHARGE_STRAP: np.asarray(precharge_ma) * 1e-3,
+        figures.ARRAY_STRAP: np.asarray(array_ma) * 1e-3,
     }
 
 
@@ -113,9 +113,9 @@ def test_energies_window_must_hold_points(tmp_path):
 def test_overlaps_count_pchb_low_under_an_open_word_line(tmp_path):
     time = timeline(2)
     lines = {f"xdut.wl{r}": np.zeros_like(time) for r in range(16)}
-    pchb = {f"xdut.xcore.xpre{c}.pchb": np.full_like(time, VDD) for c in range(16)}
+    pchb = {f"xdut.xcore.xpre{c}_pchb": np.full_like(time, VDD) for c in range(16)}
     lines["xdut.wl3"] = np.where((time > edge(1)) & (time < edge(1) + 1e-9), VDD, 0.0)
-    pchb["xdut.xcore.xpre9.pchb"] = np.where((time > edge(1) + 0.5e-9) & (time < edge(1) + 2e-9), 0.0, VDD)
+    pchb["xdut.xcore.xpre9_pchb"] = np.where((time > edge(1) + 0.5e-9) & (time < edge(1) + 2e-9), 0.0, VDD)
     vectors = raw(tmp_path, {"time": time, **lines, **pchb})
     expected = np.sum((time > edge(1) + 0.5e-9) & (time < edge(1) + 1e-9))
     assert figures.precharge_overlaps(vectors, VDD) == expected
@@ -125,7 +125,7 @@ def test_overlaps_count_pchb_low_under_an_open_word_line(tmp_path):
 def test_no_overlap_when_precharge_waits(tmp_path):
     time = timeline(2)
     lines = {f"xdut.wl{r}": np.where((time > edge(1)) & (time < edge(1) + 1e-9), VDD, 0.0) for r in range(16)}
-    pchb = {f"xdut.xcore.xpre{c}.pchb": np.where(time > edge(1) + 1.1e-9, 0.0, VDD) for c in range(16)}
+    pchb = {f"xdut.xcore.xpre{c}_pchb": np.where(time > edge(1) + 1.1e-9, 0.0, VDD) for c in range(16)}
     vectors = raw(tmp_path, {"time": time, **lines, **pchb})
     assert figures.precharge_overlaps(vectors, VDD) == 0
 
@@ -164,7 +164,21 @@ def test_read_splits_takes_the_smallest(tmp_path, splits):
         sae[(time >= fire) & (time < fire + 1e-9)] = VDD
         dlb[(time >= edge(n)) & (time < fire + 1e-9)] = VDD - split
     vectors = raw(tmp_path, {"time": time, "xdut.sae": sae, "xdut.dl": dl, "xdut.dlb": dlb})
-    assert figures.read_splits(vectors, VDD) == pytest.approx(0.1, abs=0.01)
+    assert figures.read_splits(vectors, VDD, edge(1)) == pytest.approx(0.1, abs=0.01)
+
+
+def test_read_splits_skip_a_pulse_before_the_first_edge(tmp_path):
+    time = timeline(3)
+    sae = np.zeros_like(time)
+    dl, dlb = np.full_like(time, VDD), np.full_like(time, VDD)
+    sae[(time >= 0.5e-9) & (time < 1e-9)] = VDD
+    fire = edge(1) + 2e-9
+    sae[(time >= fire) & (time < fire + 1e-9)] = VDD
+    dlb[(time >= edge(1)) & (time < fire + 1e-9)] = VDD - 0.2
+    vectors = raw(tmp_path, {"time": time, "xdut.sae": sae, "xdut.dl": dl, "xdut.dlb": dlb})
+    assert figures.read_splits(vectors, VDD, edge(1)) == pytest.approx(0.2, abs=0.01)
+    with pytest.raises(figures.FigureError):
+        figures.read_splits(vectors, VDD, edge(2))
 
 
 @pytest.mark.parametrize("levels", [(1.1, 0.7), (0.7, 1.1)])
@@ -175,7 +189,7 @@ def test_write_margin_takes_the_weakest_write(tmp_path, levels):
     for n, level in zip((1, 2), levels):
         wde[(time >= edge(n) + 0.5e-9) & (time < edge(n) + 1.5e-9)] = VDD
         q[(time >= edge(n)) & (time < edge(n + 1))] = level
-    vectors = raw(tmp_path, {"time": time, "xdut.wde": wde, "xdut.xcore.xr15c15.q": q, "xdut.xcore.xr15c15.qb": qb})
+    vectors = raw(tmp_path, {"time": time, "xdut.wde": wde, "xdut.xcore.xr15c15_q": q, "xdut.xcore.xr15c15_qb": qb})
     assert figures.write_margin(vectors, VDD, "xr15c15") == pytest.approx(0.7, abs=0.01)
 
 

@@ -31,5 +31,5 @@ def test_each_background_sets_all_512_nodes_once():
 
 def test_rows_background_puts_opposite_data_in_rows_6_and_7():
     text = bench_include.background("rows")
-    assert "v(xdut.xcore.xr6c5.q)={0*vdd}" in text
-    assert "v(xdut.xcore.xr7c5.q)={1*vdd}" in text
+    assert "v(xdut.xcore.xr6c5_q)={0*vdd}" in text
+    assert "v(xdut.xcore.xr7c5_q)={1*vdd}" in text

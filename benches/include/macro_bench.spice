@@ -9,8 +9,7 @@ vdd vdd 0 {vdd}
 vio vio 0 {vdd}
 vss vss 0 0
 
-* clock through a kit buffer, first rising edge at 5 ns
-vclock clock 0 pulse(0 {vdd} 4.975n 50p 50p 4.95n 10n)
+* clock through a kit buffer; the deck's clock source drives node clock
 xclock clk clock vio vss sg13g2_buf_1
 
 atester [clk_d q_d] [ce_d we_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d d_d lptest_d check_d expect_d] tester

@@ -1,0 +1,18 @@
+layout_magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+
+layout: build/layout/sram_core.gds
+
+# Magic keeps its history under HOME, so it gets a private one in build. Magic exits with status 0
+# even after an error in the script, so the GDS is removed first and checked afterwards.
+build/layout/sram_core.gds: layout/sram_core.tcl
+	@mkdir -p build/layout build/home
+	@rm -f $@
+	HOME=$(CURDIR)/build/home $(layout_magic) layout/sram_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: Magic wrote no GDS"; exit 1; }
+
+# the picture in doc/, rebuilt by hand when the layout changes
+doc/sram_core_layout.png: build/layout/sram_core.gds scripts/render_layout.py
+	python3 scripts/render_layout.py $< $@
