@@ -1,6 +1,7 @@
 * access: clock edge to Q of the far row, each value read after a write of the other
 .include benches/include/macro_bench.spice
 .include benches/include/clock.spice
+.include benches/include/solver.spice
 .include build/bench/background_zero.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/access.vvp"] delay=500p
 

@@ -1,6 +1,7 @@
 * power: functional mode at 100 MHz, alternating write and read over varied addresses
 .include benches/include/macro_bench.spice
 .include benches/include/clock.spice
+.include benches/include/solver.spice
 .include build/bench/background_checker.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/power.vvp"] delay=500p
 

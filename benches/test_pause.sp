@@ -1,5 +1,6 @@
 * test_pause: the clock held low between two test-mode accesses of one row, and the row read back
 .include benches/include/macro_bench.spice
+.include benches/include/solver.spice
 .include build/bench/background_zero.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/test_pause.vvp"] delay=500p
 .save xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7

@@ -255,22 +255,28 @@ def figures(bench, vectors, vdd):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench")
+def run(parser, argv, label, compute):
+    """Adds --raw and --vdd to a post script's parser, computes its figures from the run folder's raw
+    file and prints them, or prints the error and returns 1."""
     parser.add_argument("--raw", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), RAW)
-        found = figures(args.bench, read_raw(path), vdd)
+        found = compute(args, read_raw(path), vdd)
     except (FigureError, KeyError, ValueError) as error:
-        print(f"error: figures of {args.bench}: {error}", file=sys.stderr)
+        print(f"error: figures of {label(args)}: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench")
+    return run(parser, argv, lambda args: args.bench, lambda args, vectors, vdd: figures(args.bench, vectors, vdd))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Figures of the test_pause bench: read errors after each pause of the clock in test mode."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -137,19 +136,7 @@ def figures_of(vectors, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--raw", default=None)
-    parser.add_argument("--vdd", type=float, default=None)
-    args = parser.parse_args(argv)
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), figures.RAW)
-        found = figures_of(figures.read_raw(path), vdd)
-    except (FigureError, KeyError, ValueError) as error:
-        print(f"error: figures of test_pause: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures.run(parser, argv, lambda args: "test_pause", lambda args, vectors, vdd: figures_of(vectors, vdd))
 
 
 if __name__ == "__main__":
