@@ -27,18 +27,14 @@ xact CLK S9 ACTB VDD VSS nand2
 xprb ACTB PRB VDD VSS inv_drive
 xpr PRB PR VDD VSS inv_drive
 
-* Word-line window from 2d, after the registered row address has settled, to 6d on a read and 7d on
-* a write. A read ends on the sense tap to save swing, and a write keeps the far cell's full window.
-xwrite7 WER S7 W7B VDD VSS nand2
-xwindow S6 W7B WINDOW VDD VSS nand2
-xwlen S2 WINDOW CER WLENB VDD VSS nand3
+* word-line window from 2d to 7d, after the registered row address has settled
+xwlen S2 S7 CER WLENB VDD VSS nand3
 xwlenbuf WLENB WLEN VDD VSS inv_drive
 
 * write enable over the word-line window
 xwde WLENB WERB WDE VDD VSS nor2
 
-* Sense enable from 6d to 9d on reads only. It fires on the tap that closes the word line, so the
-* selected line stops falling once the split is read.
+* sense enable from 6d to 9d on reads only; the word line falls d after it fires
 xrd CERB WER READ VDD VSS nor2
 xsae S6 S9 READ SAEB VDD VSS nand3
 xsaebuf SAEB SAE VDD VSS inv
