@@ -3,8 +3,8 @@ Design review
 
 The plan of sram256x1 was reviewed before design work by working concrete cases through it by hand.
 A second reading of the plan and the specification added R9 and R10. The table keeps each finding,
-its severity, the fix and the test or run that covers it. The CI run named in the README made every
-figure quoted here, on the schematic.
+its severity, the fix and the test or run that covers it. The figures quoted in this first table come
+from the CI run of the first cut, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -120,12 +120,14 @@ drawn core, and the others from the design runs named in doc/failures.rst.
    * - R13
      - The selected line swung far more than the sense amplifier needs before SAE fired.
      - Minor
-     - SAE at 5d left only 38 mV at ss_1p08V_m40C on the extracted core, so SAE stays at 6d. The
-       read window now closes on SAE at 6d instead of 7d, and writes keep the window to 7d. The split
-       at SAE is printed at every corner by access.
+     - Not fixed. SAE at 5d left 38 mV at ss_1p08V_m40C on the extracted core, below six offset
+       sigmas, and closing the read window on SAE at 6d stopped ngspice as SAE fired. SAE stays at
+       6d and the window at 7d, as in the first cut. The split at SAE is printed at every corner by
+       access, and the item stays in signoff/pending.
      - access at every corner and rw_mismatch at sf_1p08V_m40C, 20 seeds, extracted.
    * - R14
-     - A pause of the clock in test mode was not simulated.
+     - A pause of the clock in test mode was not simulated. R9 assumed that both lines of a floating
+       column fall to VSS; in test_pause they settle at a level set by the column's data.
      - Serious
      - test_pause holds the clock low between two test-mode accesses of a row for 100 ns to 20 us,
        with a lone opposite cell in each column, and reads the row back. No pause gives an error, so

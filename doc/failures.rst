@@ -118,8 +118,8 @@ SAE was moved from 6d to 5d, with the read window closing on it, to cut the read
 schematic the split at SAE was 126 mV at ss_1p08V_m40C (access), but on the extracted core it fell
 to 38 mV at ss_1p08V_m40C and 46 mV at sf_1p08V_m40C, below six offset sigmas. The word line reaches
 half the supply 1.28 ns after the clock edge at ss, only 0.19 ns before SAE at 5d, because the delay
-chain does not track the decoder and word-line driver. SAE stays at 6d, where the same runs gave 190
-mV at ss and 200 mV at sf, and the read window now closes on it at 6d rather than at 7d.
+chain does not track the decoder and word-line driver. SAE went back to 6d, where the same runs gave
+190 mV at ss and 200 mV at sf.
 
 Write window at 5d too short
 ----------------------------
@@ -128,11 +128,18 @@ Closing the word line at 5d for writes as well left a 0.45 ns WDE pulse at sf_1p
 far-cell write time of 0.40 ns at ss_1p08V_m40C in benches/write_far.sp on the schematic. Writes
 keep the window to 7d through a second input of the window gate, and only reads close early.
 
-Time step too small in the energy bench
----------------------------------------
+Time step too small as SAE fired
+--------------------------------
 
-With the extracted core, the energy bench at tt_1p20V_25C stopped at 576 ns with a time step too
-small at node Q, as SAE fired on a test-mode read that dozens of earlier reads had passed. The same
-deck with a 10 Gohm shunt from every node to ground (ngspice's rshunt) ran to the end, and the shunts
-draw under 3 fJ an operation against about 750 fJ. The option is set in the energy deck alone, so the
-leakage figure carries no shunt current.
+With the read window closing on the sense tap, runs on the extracted core stopped with a time step
+too small just as SAE began to rise: the energy bench at tt_1p20V_25C at 576 ns (with SAE at 5d),
+and in the first CI run with the drawn core rw_pattern at fs_1p08V_105C at 17 ns, march_func at
+fs_1p08V_105C at 137 ns and march_test at tt_1p20V_25C at 536 ns. No net of the extracted core is
+floating. A 10 Gohm shunt from every node to ground (ngspice's rshunt) carried each of these runs
+past the point where it had stopped, but in the second CI run rw_pattern and march_func at
+fs_1p08V_105C stopped later, at 147 ns and 457 ns, again as SAE rose. In each of these runs the
+word line closed on the same delay tap that fired SAE. With the word line closing at 7d, d after SAE, as in the first cut,
+the rw_pattern deck at fs_1p08V_105C ran to its end with and without the shunt. The window is back at
+7d, and the macro decks keep the shunt from benches/include/solver.spice. It draws 0.1 nA a node at
+VDD, a few fJ an operation against about 750 fJ in the energy bench, so the leakage deck leaves it
+out.

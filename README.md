@@ -37,41 +37,126 @@ A[7:4] selects the row and A[3:0] the column, so ascending addresses walk along 
 
 ## Results
 
-Every row of the specification, with its value at each corner run so far. All figures are from the
-schematic netlists with estimated wire loads; the core is not drawn yet, so no figure is extracted.
-A blank cell is a corner that the row does not name. The runs are named in the notes below the
-table.
+Every row of the specification, with its value at each corner of the CI run named under Simulation
+time. The macro rows simulate the extracted core (sram_core drawn in Magic, capacitance extracted)
+with the rest of the macro on its schematic netlists. read_snm is a bench of the bit cell's
+schematic. A blank cell is a corner that the row does not name.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|---|
-| function_typical: read errors of rw_pattern | 0 | 0 of 19 reads, met | | | | |
+| function_typical: read errors of rw_pattern | 0 | 0 of 19 reads, met |  |  |  |  |
 | function_corners: read errors of rw_pattern | 0 | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met |
-| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 | | | | 0 in every seed, met; smallest DL/DLB split 130 mV | |
+| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 98 mV, smallest cell node difference after a write 1009 mV |  |
 | march_functional: read errors of March C- | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
 | march_test_mode: read errors of March C- in test mode | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
-| access_time: clock edge to Q | at most 4 ns | 1.56 ns, met | 2.11 ns, met | 1.34 ns, met | 1.71 ns, met | 2.18 ns, met |
-| read_snm: mean minus 3 sigma at 1.08 V, 50 seeds | at least 60 mV | 147.2 mV, met | 195.4 mV, met | 79.3 mV, met | 190.8 mV, met | 88.7 mV, met |
-| energy_ratio: test-mode energy as a share of functional | at most 75% | 70.1%, met | | | | |
-| energy_ratio_stretch | at most 60% | 70.1%, missed (stretch, gates nothing) | | | | |
-| standby_leakage: array current | at most 1 uA | | | 0.960 uA, met | | |
-| functional_power at 100 MHz | at most 0.15 mW | 0.109 mW, met | | | | |
-| model_energy_functional | within 15% | not built | | | | |
-| model_energy_test | within 15% | not built | | | | |
-| bist_bench, bist_reset, bist_routing, bist slack rows | | not built | | | | |
+| access_time: clock edge to Q, and split at SAE | at most 4 ns | 1.56 ns, met; 290 mV | 2.12 ns, met; 128 mV | 1.35 ns, met; 492 mV | 1.71 ns, met; 140 mV | 2.18 ns, met; 321 mV |
+| read_snm: mean minus 3 sigma at 1.08 V, 50 seeds, schematic | at least 60 mV | 165.8 mV, met | 210.7 mV, met | 101.9 mV, met | 205.9 mV, met | 110.8 mV, met |
+| energy_ratio: test-mode energy as a share of functional | at most 75% | 66.6%, met |  |  |  |  |
+| energy_ratio_stretch | at most 60% | 66.6%, missed (stretch, gates nothing) |  |  |  |  |
+| standby_leakage: array current | at most 1 uA |  |  | 0.739 uA, met |  |  |
+| functional_power at 100 MHz | at most 0.15 mW | 0.122 mW, met |  |  |  |  |
+| test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
+| model_energy_functional | within 15% | not built |  |  |  |  |
+| model_energy_test | within 15% | not built |  |  |  |  |
+| bist_bench, bist_reset, bist_routing, bist slack rows |  | not built |  |  |  |  |
 
-Every figure above comes from the CI run recorded under Simulation rate (`make test` in a clean
-clone, `signoff run signoff/sram256x1.toml`), on the schematic. The planted fault in which column
-5's NAND takes LPTEST from the supply gave 2 read errors in rw_pattern at tt_1p20V_25C in a design
-run of the patched copy, and the faults check of the CI run caught it through function_typical. The
-energy bench measures 957 fJ an operation in functional mode and 671 fJ in test mode. The precharge
-row draws 305 fJ and 87 fJ of these, and the periphery 651 fJ and 582 fJ, so the fixed periphery,
-not the precharge row, keeps the ratio above the 60% stretch. No PCHB is low while a word line is
-above VDD/2 in either mode. The undecided count of storage nodes at the first capturing edge is 0 in
-every macro run.
+The energy bench measures 1116 fJ an operation in functional mode and 743 fJ in test mode. The
+precharge row draws 380 fJ and 108 fJ of these, and the periphery 733 fJ and 632 fJ, so the fixed
+periphery keeps the ratio above the 60% stretch. functional_power comes from the power bench's
+alternating reads and writes.
+
+The planted column fault, in which column 5's NAND takes LPTEST from the supply in the schematic
+and the drawn column alike, was caught by function_typical in the faults check of the CI run. The
+split at SAE is the smallest DL/DLB difference when the sense amplifier fires, printed by access
+at every corner and by rw_mismatch for each seed. No PCHB is low while a word line is above VDD/2 in
+either mode, and the undecided count of storage nodes at the first capturing edge is 0 in every
+macro run.
 
 The benches launch each access 1.0 ns after the previous edge, or at 0.3 ns before its edge (the
 setup time used by the benches) or 0.2 ns after the previous edge (the hold time), as the sequence
 in tests/cases says. Those are the setup and hold times that the datasheet will state.
+
+## The drawn core
+
+layout/sram_core.tcl draws the bit cell, the tie strap and the precharge column once each and
+steps them into the core. The bit cell is 4.0 um along the word line and 1.8 um along the bit line,
+drawn as a left half and its copy turned 180 degrees, so that BL and BLB see the same shapes. Rows
+alternate mirrored and share contacts. Bit lines and VDD run on Metal2, word lines and VSS on Metal3,
+and each access gate has its own contact to its word line. The precharge row sits below the array,
+one column of 4.0 x 9.76 um under each column of cells, with the bit lines crossing it on Metal4.
+Tie straps with substrate and N-well ties lie below, between and above the two blocks of eight
+rows, 15.18 um apart. The core measures 66.5 x 40.9 um.
+
+![sram_core](doc/sram_core_layout.png)
+
+| Check | Result in the CI run |
+|---|---|
+| DRC, kit deck (signoff/sram_core.toml) | no violation |
+| LVS against spice/sram_core.spice | 1840 devices and 86 ports match |
+| Extracted wiring capacitance | 1136 fF |
+| LU.b, scripts/layout_rules.py | worst distance from N+ to a substrate tie 7.44 um, against 20 um |
+| Wide-metal spacing, scripts/layout_rules.py | no violation |
+| core_split, the core's own row | at least 150 mV; 666 mV at tt_1p20V_25C, 351 mV at ss_1p08V_m40C, 920 mV at ff_1p32V_105C, 407 mV at sf_1p08V_m40C, 505 mV at fs_1p08V_105C, met |
+
+In columns 1 to 14, BL and BLB each carry 10.21 fF of extracted wiring with the same junction area
+and perimeter. The outer line of the end columns (BL0 and BLB15) carries 9.93 fF, 2.7% less,
+because it has no neighbouring column. VSS spines and a dummy Metal4 line stand where that
+neighbour would be, and dummy columns would close the rest.
+
+core_split opens row 0 and then row 15 for 0.2 ns from precharged lines and prints the smallest
+split of columns 0 and 15, on the core alone. Its minimum of 150 mV is the project's own. On the
+schematic, which carries no wire load, the same deck gives a full swing of 1175 mV at ss_1p08V_m40C
+(a design run of the deck on the schematic netlists), against the extracted figure above.
+
+The planted layout fault, tests/faults/strap_without_substrate_ties.patch, draws the tie straps
+without their substrate ties. DRC and LVS still pass, and the project's LU.b measurement finds 96
+N+ areas with no substrate tie, which the faults check of signoff/sram_core.toml caught in the CI run.
+
+## Test-mode pause
+
+test_pause holds the clock low between two test-mode accesses of one row, at ff_1p32V_105C. In each
+of rows 0 to 5 it writes a single 1 into a column of zeros, the pattern that March C- leaves behind
+its walk, makes a test-mode write at column 0 with LPTEST high, pauses, reads column 1 and then reads
+the single 1 back. Columns 2 to 15 float through the pause.
+
+| Pause | Read errors | Cells changed | Split on the floating line, cell's 1 side less its 0 side | Lower line |
+|---|---|---|---|---|
+| 100 ns | 0 | 0 | 1147 mV | 88 mV |
+| 500 ns | 0 | 0 | 736 mV | 293 mV |
+| 1 us | 0 | 0 | 340 mV | 498 mV |
+| 2 us | 0 | 0 | -227 mV | 600 mV |
+| 5 us | 0 | 0 | -850 mV | 438 mV |
+| 20 us | 0 | 0 | -833 mV | 456 mV |
+
+The figures are from the CI run, extracted core, at ff_1p32V_105C. A negative split means that the
+lines stand against the cell, as in a write of the opposite value, when the row opens.
+
+The floating lines do not both fall to VSS. One test-mode access takes the line on the cell's 0
+side to VSS, and through the pause the fifteen other cells of the column pull that line up and the
+other line down, to a level set by the column's data that is reached after about 2 us. At ff no
+pause up to 20 us flips the single opposite cell or any other cell, and a design run at
+fs_1p08V_105C (signoff sim, test_pause) gave the same. The clock may therefore stay low for at
+least 20 us in test mode, which is the maximum test-mode clock period that the datasheet will state.
+The project's own row test_mode_pause holds this.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges, outside CI, from signoff/crossings.toml. The runs below were made on the committed design,
+access and leakage with the extracted core, the block benches on their schematics.
+
+| Bench | ss_1p08V_105C | ff_1p08V_105C | ff_1p32V_m40C | ss devices, bcs passives, 1.08 V, -40 C | ff devices, wcs passives, 1.32 V, 105 C |
+|---|---|---|---|---|---|
+| access: access time, split at SAE | 2.76 ns, 315 mV | 1.89 ns, 420 mV | 1.10 ns, 430 mV | 2.23 ns, 198 mV | 1.44 ns, 581 mV |
+| leakage: array current | 0.024 uA | 0.652 uA | 0.019 uA | 0.007 uA | 0.737 uA |
+| snm: read SNM, minimum of 50 seeds at 1.08 V | 182.0 mV | 112.9 mV | 171.5 mV | 224.7 mV | 112.9 mV |
+| sense_offset: SAE to Q, 90 mV split | 0.445 ns | 0.272 ns | 0.176 ns | 0.451 ns | 0.190 ns |
+| dff_timing: setup, hold, clock to Q | 0.063, 0.042, 0.246 ns | 0.037, 0.026, 0.153 ns | 0.023, 0.017, 0.102 ns | 0.068, 0.044, 0.251 ns | 0.024, 0.018, 0.109 ns |
+| write_far: far-cell write time | 0.405 ns | 0.264 ns | 0.166 ns | 0.404 ns | 0.187 ns |
+
+Every block works at every crossing, with no read or write error. The slowest access is hot rather
+than cold, 2.76 ns at ss_1p08V_105C against 2.24 ns at ss_1p08V_m40C, well inside 4 ns. No crossing
+case was added to the configuration, since none comes near a limit.
 
 ## Block figures
 
@@ -86,48 +171,56 @@ at ss_1p08V_m40C.
 | Sense amplifier (benches/sense_offset.sp) | offset sigma | 15 mV | 7.6 mV at ss |
 | Sense amplifier | SAE to Q at 50%, 90 mV split | 0.5 ns | 0.450 ns at ss |
 | Sense amplifier | data-line restore after a write | 1.0 ns | 0.369 ns at fs |
-| Write driver (benches/write_far.sp) | far-cell write through the mux | 0.8 ns window | 0.414 ns at ss |
+| Write driver (benches/write_far.sp) | far-cell write through the mux | 0.8 ns window | 0.404 ns at ss |
 
-Three budgets of the plan are missed on the macro, none of them a row of the specification. The word
-line reaches 50% 1.25 ns after the clock edge at ss_1p08V_m40C against 1.1 ns (rw_pattern in the CI
-run), yet the access time there stays at 2.11 ns. The core's standby leakage, given under Results,
-exceeds the 0.8 uA budgeted for it, and the periphery energy exceeds the 250 fJ an operation
-budgeted for it.
+Two budgets of the plan are missed on the macro, none of them a row of the specification. The word
+line reaches 50% 1.30 ns after the clock edge at ss_1p08V_m40C against 1.1 ns (access in the CI
+run), yet the access time there stays at 2.12 ns. The periphery, everything outside the core's two
+straps, draws more than the 250 fJ an operation budgeted for it, as given under Results. The core's
+standby leakage now meets its 0.8 uA budget.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
-Verilog, xschem and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending, which the
-test command prints.
+Verilog, xschem, Magic and the IHP SG13G2 kit under PDK_ROOT, and KLayout's Python module, which
+.ci/run installs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything failing is listed in signoff/pending, which the test command prints.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the netlists and co-simulation programs and runs every macro bench at tt_1p20V_25C |
-| `make test` | Builds everything, runs the unit tests, runs `signoff run` on signoff/sram256x1.toml and prints signoff/pending |
+| `make typical` | Builds the netlists, the drawn core and the co-simulation programs, and runs every macro bench at tt_1p20V_25C |
+| `make test` | Builds everything, runs the unit tests and the LU.b and wide-metal measurement of the core, runs `signoff run` on signoff/sram_core.toml and signoff/sram256x1.toml, and prints signoff/pending |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make layout` | Draws the core into build/layout/sram_core.gds |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
-## Simulation rate
+## Simulation time
 
-The whole macro holds 2,578 devices. The first macro runs, under earlier solver settings, took 14 to
-24 s a cycle. The rate below was measured on design runs under the settings that CI uses
-(trapezoidal rule, trtol of 1 with the co-simulated tester, KLU, a 0.5 ns step limit), one ngspice
-thread each with six runs sharing eight cores:
+The whole macro holds 2,578 devices, and the extracted core adds 1136 fF of wiring capacitance.
+Each run is one ngspice thread. The table gives the CPU time of each bench in the CI run of commit
+1c78752 on eight cores, taken from the times at which signoff wrote each run's deck and its last
+output.
 
-| Run | Corner | Cycles | Wall time | Seconds per 10 ns cycle |
-|---|---|---|---|---|
-| energy | tt_1p20V_25C | 68 | 18 min 25 s | 16.3 |
-| march_func | ss_1p08V_m40C | 82.5 | 19 min 53 s | 14.5 |
+| Bench | Runs | Longest run | CPU minutes |
+|---|---|---|---|
+| march_func | 5 | 20.1 min | 95.2 |
+| march_test | 5 | 20.3 min | 93.9 |
+| rw_mismatch | 20 | 2.2 min | 39.6 |
+| rw_pattern | 5 | 8.0 min | 37.6 |
+| energy | 1 | 15.5 min | 15.5 |
+| access | 5 | 2.1 min | 10.2 |
+| test_pause | 1 | 6.3 min | 6.3 |
+| power | 1 | 5.1 min | 5.1 |
+| core_split (signoff/sram_core.toml) | 5 | 1.0 min | 4.7 |
+| leakage | 1 | 1.8 min | 1.8 |
+| snm | 250 | under 0.1 min | 1.7 |
 
-Both rates exceed the 6 s a cycle that the plan allowed, so the cycle counts were reviewed first.
-March C- over eight words needs its 80 accesses and the energy bench its 66, and the remaining
-benches run 6 to 24 accesses that each exercise a listed case, so no count was cut.
-
-A whole `.ci/run` in a clean clone took 52 min 15 s on eight cores, or 298 CPU minutes, of which
-the March benches took about half. It ended in SIGNOFF OPEN, with the faults check catching the
-planted column fault. A machine with two cores would need about 150 minutes, over CI's 120, so the
-CI time stays an open item in signoff/pending.
+The spec check of signoff/sram256x1.toml took 2799 s, and the energy run, started last, set its
+end. The whole clean-clone `.ci/run` took 54 min 2 s on eight cores and 307 CPU minutes, and ended in
+SIGNOFF PASS for signoff/sram_core.toml and SIGNOFF OPEN for signoff/sram256x1.toml, with both faults
+checks passing. A machine with two cores would need over 150 minutes, more than CI's 120, so that
+item stays open in signoff/pending. Every listed case is kept.
 
 ## Files
 
@@ -135,9 +228,10 @@ CI time stays an open item in signoff/pending.
 |---|---|
 | cells/ | xschem leaf cells: bit cell, precharge column, input register, sense amplifier, write driver, mux pair and gates |
 | spice/ | The levels above: row_decoder, col_mux and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
+| layout/sram_core.tcl | Magic script that draws the core |
 | rtl/mbist.sv | March C- BIST controller |
-| benches/ | ngspice decks, the co-simulated tester (benches/cosim) and its pins (benches/include) |
-| scripts/ | Figures of the macro benches, the read SNM and the generators of regular netlists |
-| tests/ | Unit tests, sequence files (tests/cases) and the planted fault (tests/faults) |
-| doc/ | Design review table and design failures |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, the co-simulated tester (benches/cosim) and its pins and clock (benches/include) |
+| scripts/ | Figures of the macro benches, the read SNM, the pause figures, the LU.b and wide-metal measurement, the layout picture and the generators of regular netlists |
+| tests/ | Unit tests, sequence files (tests/cases) and the planted faults (tests/faults) |
+| doc/ | Design review table, design failures and the layout picture |
+| signoff/ | Sign-off configurations of the macro, the core and the crossings, the locked limits and the pending list |
