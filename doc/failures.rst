@@ -126,7 +126,8 @@ Write window at 5d too short
 
 Closing the word line at 5d for writes as well left a 0.45 ns WDE pulse at sf_1p08V_m40C, against a
 far-cell write time of 0.40 ns at ss_1p08V_m40C in benches/write_far.sp on the schematic. Writes
-keep the window to 7d through a second input of the window gate, and only reads close early.
+kept the window to 7d through a second input of the window gate, until the whole window went back
+to 7d, as the next note tells.
 
 Time step too small as SAE fired
 --------------------------------
