@@ -142,8 +142,9 @@ The project's own row test_mode_pause holds this.
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges, outside CI, from signoff/crossings.toml. The runs below were made on the committed design,
-access and leakage with the extracted core, the block benches on their schematics.
+ranges, outside CI, from signoff/crossings.toml. The block benches ran on their committed schematics.
+Access and leakage ran with the extracted core while the read window still closed at 6d (commit
+9475188), and were not run again after the window went back to 7d.
 
 | Bench | ss_1p08V_105C | ff_1p08V_105C | ff_1p32V_m40C | ss devices, bcs passives, 1.08 V, -40 C | ff devices, wcs passives, 1.32 V, 105 C |
 |---|---|---|---|---|---|
