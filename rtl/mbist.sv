@@ -16,7 +16,8 @@ module mbist (
     output logic        done,
     output logic        fail,
     output logic [10:0] error_count,
-    output logic [7:0]  first_fail_address
+    output logic [7:0]  first_fail_address,
+    output logic [2:0]  first_fail_element
 );
 
     // March C- elements: 0 up(w0), 1 up(r0,w1), 2 up(r1,w0), 3 down(r0,w1), 4 down(r1,w0), 5 up(r0)
@@ -81,8 +82,10 @@ module mbist (
     // compare pipeline: stage one is on the pins, stage two is in the macro, q is checked after it
     logic       stage1_valid, stage1_read, stage1_expect;
     logic [7:0] stage1_address;
+    logic [2:0] stage1_element;
     logic       stage2_valid, stage2_read, stage2_expect;
     logic [7:0] stage2_address;
+    logic [2:0] stage2_element;
 
     // window taken from the ports on the starting edge
     logic [8:0] count_clamped;
@@ -132,14 +135,17 @@ module mbist (
             stage1_read <= 1'b0;
             stage1_expect <= 1'b0;
             stage1_address <= 8'd0;
+            stage1_element <= 3'd0;
             stage2_valid <= 1'b0;
             stage2_read <= 1'b0;
             stage2_expect <= 1'b0;
             stage2_address <= 8'd0;
+            stage2_element <= 3'd0;
             done <= 1'b0;
             fail <= 1'b0;
             error_count <= 11'd0;
             first_fail_address <= 8'd0;
+            first_fail_element <= 3'd0;
         end else begin
             start_seen <= start;
 
@@ -153,11 +159,13 @@ module mbist (
                 fail <= 1'b0;
                 error_count <= 11'd0;
                 first_fail_address <= 8'd0;
+                first_fail_element <= 3'd0;
             end else if (start && !start_seen && !busy) begin
                 done <= 1'b1;
                 fail <= 1'b0;
                 error_count <= 11'd0;
                 first_fail_address <= 8'd0;
+                first_fail_element <= 3'd0;
             end
 
             // drive the next access
@@ -177,17 +185,20 @@ module mbist (
             stage1_read <= issue && is_read(issued);
             stage1_expect <= data_of(issued);
             stage1_address <= issued_address;
+            stage1_element <= issued.element;
 
             // compare one cycle after the macro captured the read
             stage2_valid <= stage1_valid;
             stage2_read <= stage1_read;
             stage2_expect <= stage1_expect;
             stage2_address <= stage1_address;
+            stage2_element <= stage1_element;
             if (stage2_read && q != stage2_expect) begin
                 error_count <= error_count + 11'd1;
                 if (!fail) begin
                     fail <= 1'b1;
                     first_fail_address <= stage2_address;
+                    first_fail_element <= stage2_element;
                 end
             end
 

@@ -24,12 +24,13 @@ module march_tester #(
 
     logic        bist_ce, bist_we, bist_d, bist_lptest, done, fail;
     logic [7:0]  bist_address, first_fail_address;
+    logic [2:0]  first_fail_element;
     logic [10:0] error_count;
 
     mbist bist (
         .clock(clk), .reset_n, .start, .test_mode, .first_word, .word_count, .q,
         .ce(bist_ce), .we(bist_we), .address(bist_address), .d(bist_d), .lptest(bist_lptest),
-        .done, .fail, .error_count, .first_fail_address
+        .done, .fail, .error_count, .first_fail_address, .first_fail_element
     );
 
     // {ce, we, address, d, lptest} as the macro pins see it and as it leaves the tester

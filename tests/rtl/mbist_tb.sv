@@ -11,11 +11,12 @@ module mbist_tb;
     logic        q = 1'b0;
     logic        ce, we, d, lptest, done, fail;
     logic [7:0]  address, first_fail_address;
+    logic [2:0]  first_fail_element;
     logic [10:0] error_count;
 
     mbist dut (
         .clock, .reset_n, .start, .test_mode, .first_word, .word_count, .q,
-        .ce, .we, .address, .d, .lptest, .done, .fail, .error_count, .first_fail_address
+        .ce, .we, .address, .d, .lptest, .done, .fail, .error_count, .first_fail_address, .first_fail_element
     );
 
     always #5 clock = ~clock;
@@ -32,7 +33,7 @@ module mbist_tb;
 
     // Icarus 13 gives a wrong $isunknown on this 33-bit concatenation, so the reduction XOR is used
     function automatic bit outputs_known();
-        return (^{ce, we, address, d, lptest, done, fail, error_count, first_fail_address}) !== 1'bx;
+        return (^{ce, we, address, d, lptest, done, fail, error_count, first_fail_address, first_fail_element}) !== 1'bx;
     endfunction
 
     // faults of the behavioural macro
