@@ -1,4 +1,4 @@
-cosim_sequences := rw_pattern rw_mismatch access energy leakage power test_pause
+cosim_sequences := rw_pattern rw_mismatch access energy leakage power test_pause model_characterise model_compare
 cosim_programs := march_func march_test $(cosim_sequences)
 cosim_vvp := $(patsubst %,build/cosim/%.vvp,$(cosim_programs))
 cosim_tester := benches/cosim/tester.sv

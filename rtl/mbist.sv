@@ -193,7 +193,7 @@ module mbist (
             stage2_expect <= stage1_expect;
             stage2_address <= stage1_address;
             stage2_element <= stage1_element;
-            if (stage2_read && q != stage2_expect) begin
+            if (stage2_read && q !== stage2_expect) begin
                 error_count <= error_count + 11'd1;
                 if (!fail) begin
                     fail <= 1'b1;

@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from scripts import figures, model_bench
+from tests.rawfile import write_raw
+
+VDD = 1.2
+STEP = 10e-12
+
+
+def test_error_is_relative_to_the_transistors_in_both_orders():
+    assert model_bench.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert model_bench.error_pct(100.0, 110.0) == pytest.approx(100 / 11)
+    assert model_bench.error_pct(50.0, 100.0) == pytest.approx(50.0)
+
+
+def test_error_refuses_a_transistor_energy_that_is_not_positive():
+    with pytest.raises(figures.FigureError):
+        model_bench.error_pct(100.0, 0.0)
+    with pytest.raises(figures.FigureError):
+        model_bench.error_pct(100.0, -700.0)
+
+
+def test_model_output_is_read_by_name():
+    text = "func_fj = 812.5\ntest_fj = 540.25\nreads = 10\nerrors = 0\nviolations = 2\nsome line\n"
+    found = model_bench.parse_model_output(text)
+    assert found["func_fj"] == 812.5 and found["test_fj"] == 540.25 and found["violations"] == 2
+
+
+def test_model_output_without_a_figure_fails():
+    with pytest.raises(figures.FigureError):
+        model_bench.parse_model_output("func_fj = 812.5\nreads = 10\nerrors = 0\nviolations = 0\n")
+
+
+def test_garbled_model_output_fails():
+    with pytest.raises((figures.FigureError, ValueError)):
+        model_bench.parse_model_output("func_fj = 8x2\ntest_fj = 1\nreads = 1\nerrors = 0\nviolations = 0\n")
+
+
+def test_test_mode_operations_restore_the_selected_column_and_its_neighbour():
+    assert model_bench.precharged(6) == [0, 1]
+    assert model_bench.precharged(2) == list(range(16))
+    assert model_bench.precharged(8) == list(range(16))
+
+
+def test_flatten_drops_the_listed_cells_and_expands_the_rest(tmp_path):
+    (tmp_path / "top.spice").write_text(".include sram_core.spice\n.include inv.spice\nxtop a b top\n")
+    (tmp_path / "inv.spice").write_text(".subckt inv a y\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include top.spice\n.model t d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    text = model_bench.flatten(deck, root=tmp_path)
+    assert text.splitlines()[0] == "* title"
+    assert ".subckt inv a y" in text and "sram_core" not in text
+    assert f"{tmp_path}/x.vvp" in text
+
+
+def test_flatten_fails_on_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include nowhere.spice\n")
+    with pytest.raises(figures.FigureError):
+        model_bench.flatten(deck, root=tmp_path)
+
+
+def clock(time):
+    phase = np.mod(time - figures.FIRST_EDGE, figures.PERIOD)
+    return np.where((time >= figures.FIRST_EDGE) & (phase < figures.PERIOD / 2), VDD, 0.0)
+
+
+def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
+    time = np.arange(0, figures.FIRST_EDGE + 16 * figures.PERIOD, STEP)
+    split = figures.FIRST_EDGE + 7 * figures.PERIOD
+
+    # 100 uA in functional mode and 50 uA in test mode, so 1200 fJ and 600 fJ an operation
+    current = np.where(time < split, 100e-6, 50e-6)
+    vectors = {"time": time, "clk": clock(time), "vdd": np.full_like(time, VDD), "i(vdd)": -current,
+               figures.PRECHARGE_STRAP: np.zeros_like(time), figures.ARRAY_STRAP: np.zeros_like(time)}
+    path = tmp_path / "compare.raw"
+    write_raw(path, vectors)
+    found = model_bench.transistor_energy(figures.read_raw(str(path)), VDD)
+    assert found["func"] == pytest.approx(1200.0, rel=0.01)
+    assert found["test"] == pytest.approx(600.0, rel=0.01)
