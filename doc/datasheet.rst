@@ -1,0 +1,309 @@
+sram256x1 datasheet
+===================
+
+sram256x1 is a synchronous single-port SRAM of 256 one-bit words on IHP SG13G2, built from sg13_lv
+devices on one supply. It is the memory under test of an SoC memory BIST. A low-power test mode,
+selected access by access with the LPTEST pin, precharges only the selected column and its two
+neighbours while a March test walks the array word line after word line, which cuts the energy of
+each operation by a third. rtl/mbist.sv is a March C- BIST controller that follows the test mode's
+address rule, and rtl/sram256x1_model.sv is a timed model of the macro for chip simulation.
+
+Every figure below names its source. Transistor figures come from the CI run recorded in the
+README (section Simulation time), with the core drawn in Magic and its capacitance extracted, and the
+periphery on its schematic netlists. Model figures come from the model bench of the same run.
+
+Organisation
+------------
+
+The array holds 16 rows of 16 cells. A[7:4] selects the row and A[3:0] the column, so consecutive
+addresses walk along one word line and an address-ordered test changes row every sixteen words.
+The core measures 66.5 x 40.9 um.
+
+.. image:: sram_core_layout.png
+   :alt: drawn core, bit-cell array above the precharge row
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 25 C
+     - 105 C
+   * - Clock frequency
+     -
+     -
+     - 100 MHz
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - A rising edge captures the other inputs and starts an access
+   * - CE
+     - input
+     - 1 performs the access, 0 is a no-operation cycle
+   * - WE
+     - input
+     - 1 writes D, 0 reads
+   * - A[7:0]
+     - input
+     - Word address, A[7:4] row and A[3:0] column
+   * - D
+     - input
+     - Write data
+   * - LPTEST
+     - input
+     - 1 selects test-mode precharge for this access
+   * - Q
+     - output
+     - Read data, held until the next read
+   * - VDD, VSS
+     - supply
+     - Supply and ground
+
+Q is specified with the D input of a kit flip-flop (sg13g2_dfrbp_1) and 10 fF of wire as its load.
+
+Operation
+---------
+
+CE, WE, A, D and LPTEST are captured by edge-triggered registers at the rising edge of CLK. The
+access then runs from that edge. A read (CE 1, WE 0) drives Q to the stored bit after the access
+time, and Q holds it until the next read. A write (CE 1, WE 1) stores D, and Q keeps the last read
+value. A no-operation cycle (CE 0) opens no word line, precharges every column and leaves Q as it
+was.
+
+Each access opens its word line for a window timed by an inverter delay chain, fires the sense
+amplifier on a read, and then precharges the bit lines until the next rising edge. In functional
+mode (LPTEST 0) every column is precharged after every access.
+
+Timing
+------
+
+Setup and hold are the launch times at which the transistor benches apply every input, and with
+which rw_pattern read and wrote without error at all five corners. The input register alone needs
+less (0.068 ns setup and 0.044 ns hold at ss_1p08V_m40C, benches/dff_timing.sp on its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Setup of CE, WE, A, D and LPTEST to CLK rising
+     - 0.3 ns minimum
+     - rw_pattern, every corner
+   * - Hold of the same inputs after CLK rising
+     - 0.2 ns minimum
+     - rw_pattern, every corner
+   * - Access time, CLK rising to Q at 50%
+     - 1.03 ns minimum, 2.59 ns maximum
+     - access, five corners and the crossings below
+   * - Clock period
+     - 10 ns minimum
+     - every macro bench runs at 10 ns; shorter periods were not simulated
+   * - Clock period in test mode
+     - 20 us maximum
+     - test_pause at ff_1p32V_105C
+
+.. list-table:: Access time by corner, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Access time
+   * - tt_1p20V_25C
+     - 1.56 ns
+   * - ss_1p08V_m40C
+     - 2.12 ns
+   * - ff_1p32V_105C
+     - 1.35 ns
+   * - sf_1p08V_m40C
+     - 1.71 ns
+   * - fs_1p08V_105C
+     - 2.18 ns
+   * - ss devices, 1.08 V, 105 C (crossing)
+     - 2.59 ns
+   * - ff devices, 1.32 V, -40 C (crossing)
+     - 1.03 ns
+
+The five corners come from the CI run. The two crossings come from `make crossings`, run outside CI
+as the README records. The slowest access is at slow devices, low supply and high temperature,
+which is not one of the sign-off corners.
+
+.. image:: access_time.png
+   :alt: access time at the five sign-off corners against the 4 ns limit
+
+Energy and power
+----------------
+
+The energy of an operation is the charge drawn from VDD times VDD, from the rising edge that starts
+the operation to the next one. It is measured over the March element up(r0,w1) across a whole row
+and the first access of the next row, 33 operations in each mode, by the energy bench at
+tt_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Energy per operation, up(r0,w1) across a row
+     - Functional mode
+     - Test mode
+   * - Whole macro
+     - 1116 fJ
+     - 743 fJ (66.6%)
+   * - Precharge row
+     - 380 fJ
+     - 108 fJ
+   * - Periphery (everything outside the core)
+     - 733 fJ
+     - 632 fJ
+
+.. image:: energy.png
+   :alt: energy per operation in functional and test mode
+
+Energy per read and per write over the whole-array March C- comes from the model with its
+tt_1p20V_25C parameters, in the record of `make march-model` given in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Full-array March C-, model at tt_1p20V_25C
+     - Functional mode
+     - Test mode
+   * - Energy per read
+     - 1103 fJ
+     - 798 fJ
+   * - Energy per write
+     - 1153 fJ
+     - 865 fJ
+   * - Energy per operation
+     - 1128 fJ
+     - 831 fJ (73.7%)
+
+The whole-array record shares less than the row element above, because its w0 and r0 elements
+open each word line once per word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Corner
+     - Source
+   * - Power at 100 MHz, alternating read and write over varied addresses
+     - 0.122 mW
+     - tt_1p20V_25C
+     - power
+   * - Standby leakage of the array and precharge row
+     - 0.739 uA
+     - ff_1p32V_105C
+     - leakage
+
+Test mode
+---------
+
+Test mode is selected access by access. With LPTEST high on an access, the columns other than the
+selected one and its neighbours are not precharged after it, and their bit lines float through the
+next access. The next access must therefore be in the same row and in the same or an adjacent
+column, where the floating lines agree with the cells on the open row. Every line is restored by an
+access that carries LPTEST low, from the end of its window to the next rising edge.
+
+A tester or BIST follows these rules:
+
+1. Order the addresses so that the walk stays in one row, ascending or descending by one word, or
+   repeating the word, as March elements do.
+2. Drive LPTEST high on an access only when the next access is in the same row and within one
+   column of it.
+3. Drive LPTEST low on the last access before a row change, before a jump to a column that is not
+   adjacent, and before the exit from test mode.
+4. Keep the clock running. The clock period in test mode must not exceed 20 us.
+
+To enter test mode, drive LPTEST high on the first access of a row walk. To leave it, drive LPTEST
+low on the last access, which restores every column before the next access.
+
+A no-operation cycle is always safe. The macro gates the registered LPTEST with the registered CE,
+so a cycle with CE low precharges every column whatever LPTEST is.
+
+When the rules are broken, a word line of a new row opens onto bit lines that an earlier row
+discharged. A line at VSS on the side of a cell that holds 1 can write that cell, so data in the
+new row is lost without any error flag. The model reports such an access as a rule violation and
+sets the cells at risk to unknown, so a test program that breaks the rules fails in simulation.
+
+BIST controller
+---------------
+
+rtl/mbist.sv runs March C-, {up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)}, at
+100 MHz over a window of words, and drives LPTEST by the rules above when test_mode is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clock, reset_n
+     - input
+     - Clock and asynchronous active-low reset
+   * - start
+     - input
+     - A rising start begins a test
+   * - test_mode
+     - input
+     - 1 runs the test in test mode
+   * - first_word, word_count
+     - input
+     - Window of the test, 0 and 256 by default
+   * - q
+     - input
+     - The macro's Q
+   * - ce, we, address, d, lptest
+     - output
+     - The macro's inputs
+   * - done
+     - output
+     - 1 when the test has ended
+   * - fail
+     - output
+     - 1 when any read differed from its expected value
+   * - error_count
+     - output
+     - Number of failing reads
+   * - first_fail_address, first_fail_element
+     - output
+     - Address and March element (0 to 5, in the order above) of the first failing read
+
+Q is compared one cycle after the macro captures each read. A Q that is unknown in simulation
+counts as a failing read.
+
+The timed model
+---------------
+
+rtl/sram256x1_model.sv has the macro's pins. Its parameters set one corner: the access time, the
+periphery energy of a read, a write and a no-operation cycle, the precharge energy of each column
+and the capacitance and swing of its bit lines. It keeps the voltage of every bit line and adds the
+energy of each operation from these events. Its defaults are the tt_1p20V_25C parameters printed by
+the model bench. The same bench prints the parameters of every other corner.
+
+The model counts three kinds of rule violation: a word line opened onto lines that an earlier row
+left discharged (LPTEST rule), a word line opened onto lines that floated longer than the test-mode
+clock period allows, and an input change inside the setup or hold window. Each one makes the cells
+or the read data at risk unknown.
+
+The model's energy per operation lies within 4% of the transistors at all five corners, against the
+15% that the specification allows, as the README's results give by corner.

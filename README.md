@@ -143,12 +143,13 @@ The project's own row test_mode_pause holds this.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 ranges, outside CI, from signoff/crossings.toml. The block benches ran on their committed schematics.
-Access and leakage ran with the extracted core while the read window still closed at 6d (commit
-9475188), and were not run again after the window went back to 7d.
+Leakage ran with the extracted core while the read window still closed at 6d (commit 9475188), and
+was not run again after the window went back to 7d. Access was run again on the current decoder at
+commit 3751554.
 
 | Bench | ss_1p08V_105C | ff_1p08V_105C | ff_1p32V_m40C | ss devices, bcs passives, 1.08 V, -40 C | ff devices, wcs passives, 1.32 V, 105 C |
 |---|---|---|---|---|---|
-| access: access time, split at SAE | 2.76 ns, 315 mV | 1.89 ns, 420 mV | 1.10 ns, 430 mV | 2.23 ns, 198 mV | 1.44 ns, 581 mV |
+| access: access time, split at SAE | 2.59 ns, 253 mV | 1.77 ns, 334 mV | 1.03 ns, 336 mV | 2.11 ns, 137 mV | 1.35 ns, 470 mV |
 | leakage: array current | 0.024 uA | 0.652 uA | 0.019 uA | 0.007 uA | 0.737 uA |
 | snm: read SNM, minimum of 50 seeds at 1.08 V | 182.0 mV | 112.9 mV | 171.5 mV | 224.7 mV | 112.9 mV |
 | sense_offset: SAE to Q, 90 mV split | 0.445 ns | 0.272 ns | 0.176 ns | 0.451 ns | 0.190 ns |
@@ -156,7 +157,7 @@ Access and leakage ran with the extracted core while the read window still close
 | write_far: far-cell write time | 0.405 ns | 0.264 ns | 0.166 ns | 0.404 ns | 0.187 ns |
 
 Every block works at every crossing, with no read or write error. The slowest access is hot rather
-than cold, 2.76 ns at ss_1p08V_105C against 2.24 ns at ss_1p08V_m40C, well inside 4 ns. No crossing
+than cold, 2.59 ns at ss_1p08V_105C against 2.12 ns at ss_1p08V_m40C, well inside 4 ns. No crossing
 case was added to the configuration, since none comes near a limit.
 
 ## Block figures
