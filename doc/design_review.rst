@@ -65,7 +65,7 @@ from the CI run of the first cut, on the schematic.
        the same slipped blocks.
      - Minor
      - The model's planted slip is the column NANDs taking LPTEST from VSS, aimed at energy_ratio.
-     - Not built yet; listed in signoff/pending.
+     - tests/faults/column_nands_lptest_from_vss.patch, caught by energy_ratio in the faults check.
    * - R8
      - Benches relied on cells they never wrote, which may settle at the metastable point.
      - Minor
@@ -80,14 +80,16 @@ from the CI run of the first cut, on the schematic.
        cycle precharges every column. The datasheet limits the test-mode clock period, and the
        clock must not stop in test mode.
      - The gate is in the top level. test_pause (R14) pauses at ff_1p32V_105C. The model's
-       floating lines are not built yet; listed in signoff/pending.
+       floating lines settle as test_pause found, and the model counts a word line opened onto lines
+       that floated longer than 20 us as a violation.
    * - R10
      - The BIST's outputs to the macro had no input or output delays in the flow, so a BIST
        flip-flop with 0.15 ns clock-to-output could break the macro's hold time unseen.
      - Serious
      - The flow is to constrain the BIST outputs with the macro's pin setup and hold, and Q with its
        access times. rw_pattern also launches accesses at the datasheet hold time.
-     - rw_pattern's hold launches. The flow is not built yet; listed in signoff/pending.
+     - rw_pattern's hold launches, and the flow rows bist_setup_slow, bist_hold_slow,
+       bist_setup_fast and bist_hold_fast.
 
 Review of the first cut
 -----------------------
@@ -133,3 +135,41 @@ drawn core, and the others from the design runs named in doc/failures.rst.
        with a lone opposite cell in each column, and reads the row back. No pause gives an error, so
        the project's row test_mode_pause holds the longest pause, 20 us, clean.
      - test_pause at ff_1p32V_105C in CI, and at fs_1p08V_105C in a design run.
+
+Review of the model and the BIST
+--------------------------------
+
+The timed model, the BIST's bench and its flow constraints were read against the plan when they were
+built. Figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - An unknown Q passed the BIST's compare, so data that a broken LPTEST rule destroyed in the
+       model went unreported by the BIST.
+     - Serious
+     - The compare counts an unknown Q as a failing read.
+     - bist_bench, with its own count of unknown reads, and the planted slip
+       tests/faults/bist_lptest_across_row.patch, caught by bist_bench.
+   * - R16
+     - The flow's Q window used the access times of the five sign-off corners, 1.35 to 2.18 ns, while
+       the crossings reach 1.03 ns at ff devices, 1.32 V and -40 C and 2.59 ns at ss devices, 1.08 V
+       and 105 C.
+     - Minor
+     - The flow constrains Q with 1.03 ns and 2.59 ns.
+     - The flow rows at both corners; access at the crossings, run outside CI at commit 3751554.
+   * - R17
+     - One word-line pulse takes a floating line from VDD to VSS at every corner, so a model that
+       drains a line over several pulses would put test-mode restores in the wrong operation.
+     - Minor
+     - The model drains a line by the measured drop of one pulse, down to VSS, and the model bench
+       prints a floating line's level after one, two and three pulses.
+     - The model bench at every corner.
+

@@ -144,3 +144,19 @@ the rw_pattern deck at fs_1p08V_105C ran to its end with and without the shunt. 
 7d, and the macro decks keep the shunt from benches/include/solver.spice. It draws 0.1 nA a node at
 VDD, a few fJ an operation against about 750 fJ in the energy bench, so the leakage deck leaves it
 out.
+
+BIST passed unknown read data
+-----------------------------
+
+The BIST compared Q with `!=`, which gives x when Q is unknown, so a read that the model had made
+unknown was never counted. With the planted LPTEST slip the model returned 952 unknown reads in a
+test-mode run of benches/bist/bist_bench.sv, and the BIST counted no error. The compare now uses
+`!==`, so an unknown Q in simulation counts as a failing read. Synthesis reads both the same.
+
+Planted BIST slip that no test could see
+----------------------------------------
+
+The first planted slip dropped the row comparison from the BIST's LPTEST look-ahead. In a walk in
+address order the step from the last word of a row to the first of the next is fifteen columns, so
+the column test alone already kept LPTEST low, and the bench gave no failure. The slip that is
+planted takes the step between whole addresses instead, which is one at each row change.
