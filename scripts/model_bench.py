@@ -204,9 +204,11 @@ def characterise(vectors, vdd):
 
 
 def transistor_energy(vectors, vdd):
-    """Energy per operation of the comparison run in each mode, fJ."""
+    """Energy per operation of the comparison run in each mode, fJ, with the run's read errors and
+    the storage nodes undecided at its first capturing edge."""
     edges = clock_edges(vectors, vdd)
-    found = {}
+    found = {"undecided": figures.undecided(vectors, vdd, capture(edges, 1))}
+    found["reads"], found["errors"] = figures.read_errors(vectors, vdd)
     for mode, first in (("func", 1), ("test", 1 + COMPARE_OPERATIONS)):
         parts = energies(vectors, capture(edges, first), capture(edges, first + COMPARE_OPERATIONS))
         found[mode] = parts["total"] / COMPARE_OPERATIONS * 1e15
@@ -268,6 +270,8 @@ def main(argv=None):
         print(f"floating_after_{index}_v = {level:.6g}")
     print(f"func_fj = {model['func_fj']:.6g}")
     print(f"test_fj = {model['test_fj']:.6g}")
+    print(f"transistor_undecided = {transistors['undecided']}")
+    print(f"transistor_errors = {transistors['errors']}")
     print(f"transistor_func_fj = {transistors['func']:.6g}")
     print(f"transistor_test_fj = {transistors['test']:.6g}")
     print(f"func_error_pct = {error_pct(model['func_fj'], transistors['func']):.6g}")

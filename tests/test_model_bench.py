@@ -66,6 +66,21 @@ def clock(time):
     return np.where((time >= figures.FIRST_EDGE) & (phase < figures.PERIOD / 2), VDD, 0.0)
 
 
+def storage(time):
+    nodes = {}
+    for r in range(16):
+        for c in range(16):
+            nodes[f"xdut.xcore.xr{r}c{c}_q"] = np.zeros_like(time)
+            nodes[f"xdut.xcore.xr{r}c{c}_qb"] = np.full_like(time, VDD)
+    return nodes
+
+
+def quiet_reads(time):
+    """One read of 0 strobed at the third edge, answered correctly."""
+    check = np.where((time >= figures.FIRST_EDGE + figures.PERIOD) & (time < figures.FIRST_EDGE + 2 * figures.PERIOD), VDD, 0.0)
+    return {"q": np.zeros_like(time), "check": check, "expect": np.zeros_like(time)}
+
+
 def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
     time = np.arange(0, figures.FIRST_EDGE + 16 * figures.PERIOD, STEP)
     split = figures.FIRST_EDGE + 7 * figures.PERIOD
@@ -73,9 +88,11 @@ def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
     # 100 uA in functional mode and 50 uA in test mode, so 1200 fJ and 600 fJ an operation
     current = np.where(time < split, 100e-6, 50e-6)
     vectors = {"time": time, "clk": clock(time), "vdd": np.full_like(time, VDD), "i(vdd)": -current,
+               **quiet_reads(time), **storage(time),
                figures.PRECHARGE_STRAP: np.zeros_like(time), figures.ARRAY_STRAP: np.zeros_like(time)}
     path = tmp_path / "compare.raw"
     write_raw(path, vectors)
     found = model_bench.transistor_energy(figures.read_raw(str(path)), VDD)
     assert found["func"] == pytest.approx(1200.0, rel=0.01)
     assert found["test"] == pytest.approx(600.0, rel=0.01)
+    assert found["undecided"] == 0 and found["errors"] == 0
