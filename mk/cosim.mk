@@ -2,7 +2,7 @@ cosim_sequences := rw_pattern rw_mismatch access energy leakage power test_pause
 cosim_programs := march_func march_test $(cosim_sequences)
 cosim_vvp := $(patsubst %,build/cosim/%.vvp,$(cosim_programs))
 cosim_tester := benches/cosim/tester.sv
-cosim_iverilog := iverilog -g2012 -Wall
+cosim_iverilog := iverilog -g2012 -Wall -I benches/cosim
 
 .PHONY: cosim test-rtl test-cosim
 .PRECIOUS: build/cosim/%.svh
@@ -54,7 +54,8 @@ build/cosim/%.svh: tests/cases/%.seq mk/cosim.mk
 	awk "$$sequence_to_verilog" $< > $@.partial || { rm -f $@.partial; exit 1; }
 	mv $@.partial $@
 
-build/cosim/%.vvp: build/cosim/%.svh $(cosim_tester) benches/cosim/sequence_tester.sv
+build/cosim/%.vvp: build/cosim/%.svh $(cosim_tester) benches/cosim/sequence_tester.sv \
+    benches/cosim/sequence_steps.svh
 	$(cosim_iverilog) -s sequence_tester -DSEQUENCE='"$<"' \
 	  -o $@ $(cosim_tester) benches/cosim/sequence_tester.sv
 

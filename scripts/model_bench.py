@@ -92,33 +92,29 @@ def lowest(vectors, name, start, stop):
     return float(values[mask].min())
 
 
-def swings(vectors, edges, operation):
-    """Drop of each bit line within an operation, from its level at the capturing edge, by column."""
+def excursions(vectors, edges, operation, reference):
+    """Each bit line's level at the operation's capturing edge ("start") or at the next edge ("stop"),
+    less its lowest level within the operation, by column. From the start it is the line's drop in
+    the window, to the stop its rise in the precharge phase."""
     start, stop = window(vectors, edges, operation)
+    instant = {"start": start, "stop": stop}[reference]
     time = vector(vectors, "time")
     found = {}
     for column in range(16):
         pair = []
         for side in ("bl", "blb"):
             name = f"xdut.{side}{column}"
-            pair.append(at(time, vector(vectors, name), start) - lowest(vectors, name, start, stop))
+            pair.append(at(time, vector(vectors, name), instant) - lowest(vectors, name, start, stop))
         found[column] = tuple(pair)
     return found
+
+
+def swings(vectors, edges, operation):
+    return excursions(vectors, edges, operation, "start")
 
 
 def restores(vectors, edges, operation):
-    """Rise of each bit line in an operation's precharge phase, from its lowest level to its level at
-    the next edge, by column."""
-    start, stop = window(vectors, edges, operation)
-    time = vector(vectors, "time")
-    found = {}
-    for column in range(16):
-        pair = []
-        for side in ("bl", "blb"):
-            name = f"xdut.{side}{column}"
-            pair.append(at(time, vector(vectors, name), stop) - lowest(vectors, name, start, stop))
-        found[column] = tuple(pair)
-    return found
+    return excursions(vectors, edges, operation, "stop")
 
 
 def levels(vectors, edges, operation, columns):
@@ -134,6 +130,19 @@ def precharged(operation):
         selected = OPERATIONS[operation]
         return [c for c in (selected - 1, selected, selected + 1) if 0 <= c < 16]
     return list(range(16))
+
+
+def precharge_fit(rows, targets):
+    """Toggle energy of one column (fJ) and line capacitance (fF) from the precharge row's energy of
+    each operation (fJ) against [columns restored, VDD times the volts they restored]."""
+    rows, targets = np.array(rows, dtype=float), np.array(targets, dtype=float)
+    if rows.shape != (targets.size, 2) or targets.size < 3 or np.linalg.matrix_rank(rows) < 2:
+        raise FigureError("the precharge energies cannot separate toggling from restoring")
+    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    toggle_fj, line_ff = (float(value) for value in solution)
+    if toggle_fj < 0 or line_ff <= 0:
+        raise FigureError(f"precharge fit gave {toggle_fj:.3g} fJ a toggle and {line_ff:.3g} fF a line")
+    return toggle_fj, line_ff
 
 
 def characterise(vectors, vdd):
@@ -157,8 +166,7 @@ def characterise(vectors, vdd):
         rows.append([len(restored), supply * sum(sum(amounts[c]) for c in restored)])
         targets.append(parts[operation]["precharge"] * 1e15)
     floating_levels = [levels(vectors, edges, k, FLOATING_COLUMNS) for k in CHARACTERISE_FLOATING]
-    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    toggle_fj, line_ff = (float(value) for value in solution)
+    toggle_fj, line_ff = precharge_fit(rows, targets)
 
     # pulse drop on the unselected columns and on the selected one in the functional reads
     unselected, opposite, selected = [], [], []
@@ -218,7 +226,8 @@ def transistor_energy(vectors, vdd):
 def model_energy(parameters, folder, sequence):
     """Energy per operation of the model in each mode, fJ, and its errors and violations."""
     program = folder / "model_sequence.vvp"
-    command = ["iverilog", "-g2012", "-s", "model_sequence", f"-DSEQUENCE=\"{sequence}\"", "-o", str(program)]
+    command = ["iverilog", "-g2012", "-s", "model_sequence", f"-DSEQUENCE=\"{sequence}\"",
+               "-I", str(ROOT / "benches/cosim"), "-o", str(program)]
     command += [f"-Pmodel_sequence.{name}={parameters[name]:.9g}" for name in PARAMETERS]
     command += [str(ROOT / "benches/model/model_sequence.sv"), str(ROOT / "rtl/sram256x1_model.sv")]
     built = subprocess.run(command, capture_output=True, text=True)

@@ -162,8 +162,8 @@ def simulate(build, tmp_path, program, steps_cycles, background, extra_args=()):
         defines = [f"-DSEQUENCE=\"{build / (program + '.svh')}\""]
         sources = sources + [ROOT / "benches/cosim/sequence_tester.sv"]
     image = tmp_path / f"{program}.vvp"
-    compiled = run(["iverilog", "-g2012", "-s", "tester_tb", *defines, "-o", str(image),
-                    *map(str, sources)])
+    compiled = run(["iverilog", "-g2012", "-s", "tester_tb", "-I", str(ROOT / "benches/cosim"), *defines,
+                    "-o", str(image), *map(str, sources)])
     assert compiled.returncode == 0, compiled.stderr
     result = run(["vvp", "-n", str(image), f"+background={background}", f"+cycles={steps_cycles}",
                   *extra_args])

@@ -96,3 +96,73 @@ def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
     assert found["func"] == pytest.approx(1200.0, rel=0.01)
     assert found["test"] == pytest.approx(600.0, rel=0.01)
     assert found["undecided"] == 0 and found["errors"] == 0
+
+
+def test_precharge_fit_recovers_toggle_energy_and_capacitance():
+    toggle, capacitance = 0.5, 15.0
+    rows = [[16, 1.2 * 16 * 1.3], [16, 1.2 * 2.0], [2, 1.2 * 2.6], [16, 0.0], [16, 1.2 * 18.0]]
+    targets = [r[0] * toggle + r[1] * capacitance for r in rows]
+    assert model_bench.precharge_fit(rows, targets) == pytest.approx((toggle, capacitance), rel=1e-6)
+
+
+def test_precharge_fit_refuses_operations_that_cannot_separate_the_two():
+    rows = [[16, 1.2], [16, 1.2], [16, 1.2]]
+    with pytest.raises(figures.FigureError):
+        model_bench.precharge_fit(rows, [20.0, 20.0, 20.0])
+
+
+def test_precharge_fit_refuses_a_negative_capacitance():
+    rows = [[16, 10.0], [16, 20.0], [2, 5.0]]
+    targets = [8.0 - r[1] for r in rows]
+    with pytest.raises(figures.FigureError):
+        model_bench.precharge_fit(rows, targets)
+
+
+def lines(time, drops):
+    """Bit lines at VDD that fall by the given drop from 6 to 8 ns in the first operation, and are back
+    at VDD by 12 ns."""
+    found = {}
+    for column in range(16):
+        for side in ("bl", "blb"):
+            drop = drops.get((side, column), 0.0)
+            level = np.interp(time, [0, 6e-9, 8e-9, 10e-9, 12e-9, 1], [VDD, VDD, VDD - drop, VDD - drop, VDD, VDD])
+            found[f"xdut.{side}{column}"] = level
+    return found
+
+
+def test_swing_and_restore_of_each_line(tmp_path):
+    time = np.arange(0, figures.FIRST_EDGE + 3 * figures.PERIOD, STEP)
+    vectors = {"time": time, "clk": clock(time), **lines(time, {("bl", 3): 0.8, ("blb", 9): 0.3})}
+    path = tmp_path / "lines.raw"
+    write_raw(path, vectors)
+    vectors = figures.read_raw(str(path))
+    edges = figures.clock_edges(vectors, VDD)
+    swings = model_bench.swings(vectors, edges, 1)
+    restores = model_bench.restores(vectors, edges, 1)
+    assert swings[3] == pytest.approx((0.8, 0.0), abs=1e-3)
+    assert swings[9] == pytest.approx((0.0, 0.3), abs=1e-3)
+    assert restores[3] == pytest.approx((0.8, 0.0), abs=1e-3)
+    assert swings[0] == pytest.approx((0.0, 0.0), abs=1e-3)
+
+
+def test_a_line_that_is_not_restored_shows_its_swing_but_no_restore(tmp_path):
+    time = np.arange(0, figures.FIRST_EDGE + 3 * figures.PERIOD, STEP)
+    vectors = {"time": time, "clk": clock(time), **lines(time, {})}
+    vectors["xdut.bl5"] = np.interp(time, [0, 6e-9, 8e-9, 1], [VDD, VDD, 0.2, 0.2])
+    path = tmp_path / "lines.raw"
+    write_raw(path, vectors)
+    vectors = figures.read_raw(str(path))
+    edges = figures.clock_edges(vectors, VDD)
+    assert model_bench.swings(vectors, edges, 1)[5][0] == pytest.approx(VDD - 0.2, abs=1e-3)
+    assert model_bench.restores(vectors, edges, 1)[5][0] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_missing_bit_line_fails(tmp_path):
+    time = np.arange(0, figures.FIRST_EDGE + 3 * figures.PERIOD, STEP)
+    vectors = {"time": time, "clk": clock(time), **lines(time, {})}
+    del vectors["xdut.blb15"]
+    path = tmp_path / "lines.raw"
+    write_raw(path, vectors)
+    vectors = figures.read_raw(str(path))
+    with pytest.raises(figures.FigureError):
+        model_bench.swings(vectors, figures.clock_edges(vectors, VDD), 1)

@@ -1,31 +1,19 @@
 `timescale 1ns / 1ps
 
 module model_sequence #(
-    parameter real access_ns = 1.56,
+    parameter real access_ns = 1.559,
     parameter real vdd = 1.2,
-    parameter real read_fj = 600.0,
-    parameter real write_fj = 650.0,
-    parameter real nop_fj = 300.0,
-    parameter real toggle_fj = 3.0,
-    parameter real line_ff = 12.0,
-    parameter real pulse_drop_v = 0.35,
-    parameter real selected_drop_v = 0.45,
-    parameter real opposite_drop_v = 0.1
+    parameter real read_fj = 714.4,
+    parameter real write_fj = 758.0,
+    parameter real nop_fj = 446.0,
+    parameter real toggle_fj = 0.495,
+    parameter real line_ff = 15.54,
+    parameter real pulse_drop_v = 1.226,
+    parameter real selected_drop_v = 0.842,
+    parameter real opposite_drop_v = 0.105
 );
 
-    localparam logic [1:0] read = 2'd0, write0 = 2'd1, write1 = 2'd2, nop = 2'd3;
-    localparam logic [1:0] late = 2'd0, setup = 2'd1, hold = 2'd2;
-
-    typedef struct packed {
-        logic       test;
-        logic [1:0] operation;
-        logic [3:0] row;
-        logic [3:0] column;
-        logic [1:0] launch;
-    } step_t;
-
-    // background, step_count and step_at() from the sequence file
-    `include `SEQUENCE
+    `include "sequence_steps.svh"
 
     logic       clk = 1'b0;
     logic       ce = 1'b0, we = 1'b0, d = 1'b0, lptest = 1'b0;
@@ -35,24 +23,10 @@ module model_sequence #(
     sram256x1_model #(
         .access_ns(access_ns), .vdd(vdd), .read_fj(read_fj), .write_fj(write_fj), .nop_fj(nop_fj),
         .toggle_fj(toggle_fj), .line_ff(line_ff), .pulse_drop_v(pulse_drop_v),
-        .selected_drop_v(selected_drop_v),
-        .opposite_drop_v(opposite_drop_v)
+        .selected_drop_v(selected_drop_v), .opposite_drop_v(opposite_drop_v)
     ) dut (
         .CLK(clk), .CE(ce), .WE(we), .A(address), .D(d), .LPTEST(lptest), .Q(q)
     );
-
-    // LPTEST by the BIST's rule, as the transistor benches drive it
-    function automatic logic low_power(input int index);
-        step_t here, next;
-        int    column_step;
-        if (index + 1 >= step_count)
-            return 1'b0;
-        here = step_at(index);
-        next = step_at(index + 1);
-        column_step = int'(next.column) - int'(here.column);
-        return here.test && next.test && here.operation != nop && next.operation != nop
-               && next.row == here.row && column_step >= -1 && column_step <= 1;
-    endfunction
 
     function automatic real launch_ns(input step_t step);
         case (step.launch)

@@ -6,7 +6,9 @@ low-power test mode precharges only the selected column and its two neighbours w
 walks the array word line after word line, as described in "Minimizing Test Power in SRAM through
 Pre-charge Activity Reduction" (sections 3 and 4). Every analog block is a transistor circuit of
 this project. The March C- controller that drives the macro in its benches is synthesisable
-SystemVerilog.
+SystemVerilog, and a timed SystemVerilog model of the macro, characterised from the transistors at
+each corner, serves chip simulation and the full-array March C- record. doc/datasheet.rst is the
+macro's datasheet.
 
 ## Block diagram
 
@@ -56,17 +58,32 @@ schematic. A blank cell is a corner that the row does not name.
 | standby_leakage: array current | at most 1 uA |  |  | 0.739 uA, met |  |  |
 | functional_power at 100 MHz | at most 0.15 mW | 0.122 mW, met |  |  |  |  |
 | test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
-| model_energy_functional | within 15% | not built |  |  |  |  |
-| model_energy_test | within 15% | not built |  |  |  |  |
-| bist_bench, bist_reset, bist_routing, bist slack rows |  | not built |  |  |  |  |
+| model_energy_functional: model against transistors, functional mode | within 15% | 2.14%, met | 2.93%, met | 2.03%, met | 1.38%, met | 2.08%, met |
+| model_energy_test: model against transistors, test mode | within 15% | 3.59%, met | 1.74%, met | 3.03%, met | 3.42%, met | 3.50%, met |
+| bist_bench: failed checks of the BIST bench around the model | 0 | 0, met |  |  |  |  |
+| bist_reset: BIST outputs unknown after reset | 0 | 0, met |  |  |  |  |
+| bist_routing: router violations of the BIST | 0 | 0, met |  |  |  |  |
+| bist_setup_slow, bist_hold_slow: BIST slack at the kit's slow corner | at least 0 | 3.436 ns and 0.248 ns, met |  |  |  |  |
+| bist_setup_fast, bist_hold_fast: BIST slack at the kit's fast corner | at least 0 | 6.077 ns and 0.096 ns, met |  |  |  |  |
 
 The energy bench measures 1116 fJ an operation in functional mode and 743 fJ in test mode. The
 precharge row draws 380 fJ and 108 fJ of these, and the periphery 733 fJ and 632 fJ, so the fixed
 periphery keeps the ratio above the 60% stretch. functional_power comes from the power bench's
 alternating reads and writes.
 
-The planted column fault, in which column 5's NAND takes LPTEST from the supply in the schematic
-and the drawn column alike, was caught by function_typical in the faults check of the CI run. The
+The BIST rows sit at tt_1p20V_25C, since no corner bears on a logic simulation and the flow times
+the kit's own slow and fast libraries.
+
+Four slips are planted as patches under tests/faults, and the faults checks of the CI run caught
+each one.
+
+| Planted slip | Patched | Caught by |
+|---|---|---|
+| Column 5's NAND takes LPTEST from the supply | schematic and drawn column | function_typical |
+| Every column's NAND takes LPTEST from VSS, so test mode precharges every column | schematic, its generator and drawn column | energy_ratio |
+| The tie straps lose their substrate ties | drawn core | the LU.b measurement in signoff/sram_core.toml |
+| The BIST keeps LPTEST high across a row change | rtl/mbist.sv | bist_bench, through the model's LPTEST rule check |
+ The
 split at SAE is the smallest DL/DLB difference when the sense amplifier fires, printed by access
 at every corner and by rw_mismatch for each seed. No PCHB is low while a word line is above VDD/2 in
 either mode, and the undecided count of storage nodes at the first capturing edge is 0 in every
@@ -139,6 +156,89 @@ fs_1p08V_105C (signoff sim, test_pause) gave the same. The clock may therefore s
 least 20 us in test mode, which is the maximum test-mode clock period that the datasheet will state.
 The project's own row test_mode_pause holds this.
 
+## Timed model
+
+rtl/sram256x1_model.sv is a real-number, timed model with the macro's pins. It registers the inputs
+on the rising clock edge, drives Q the access time after the edge of a read and holds it otherwise.
+It keeps the voltage of both bit lines of every column and whether the column is precharged or
+floating, and since when. Each access drains the line on each cell's 0 side of the open row, the
+selected column by the read swing and the others by one word-line pulse, and its precharge phase
+restores every column, or in test mode only the selected column and its neighbours. The energy of
+an operation is the periphery's fixed energy of a read, a write or a no-operation cycle, plus each
+restored column's PCHB pulse and the charge that brings its lines back to VDD.
+
+Floating lines settle through a pause as test_pause found at ff_1p32V_105C: over 2 us the line on
+the column's majority-0 side falls to 35% of VDD and the other rises to 98%. A word line opened onto
+lines that floated longer than the 20 us held by test_mode_pause, or onto lines that an earlier row
+left discharged because LPTEST stayed high across the row change, makes the cells of the open row in
+those columns unknown and counts a violation. An input change inside the 0.3 ns setup or 0.2 ns hold
+window loses that access and counts a timing violation.
+
+The model bench (scripts/model_bench.py, bench model) runs at each corner through the corner's
+models and netlists, with the core extracted. A characterisation run of the macro on row 5
+(tests/cases/model_characterise.seq) gives the parameters: the periphery energy of a write, a read
+and a no-operation cycle, the toggle energy and line capacitance fitted to the precharge row's
+energy against the charge that it restored, the swing of one pulse on each line and the access time.
+The model and a second macro run then walk up(r0,w1) over the last three words of a row and across
+the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from
+design runs of `signoff sim signoff/sram256x1.toml model` at commit 0b5f030, which the CI run
+repeats.
+
+| Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
+|---|---|---|---|---|---|
+| access_ns | 1.559 | 2.117 | 1.347 | 1.713 | 2.176 |
+| read_fj, periphery | 714.4 | 552.9 | 944.3 | 564.7 | 585.3 |
+| write_fj, periphery | 758.0 | 536.5 | 1009.5 | 599.7 | 615.2 |
+| nop_fj, periphery | 446.0 | 349.5 | 591.7 | 358.7 | 363.0 |
+| toggle_fj, a column's PCHB pulse | 0.495 | 0.297 | 0.841 | 0.347 | 0.470 |
+| line_ff, bit-line capacitance | 15.54 | 16.66 | 15.46 | 15.59 | 15.68 |
+| pulse_drop_v, one pulse on a line | 1.226 | 1.093 | 1.345 | 1.080 | 1.104 |
+| selected_drop_v, read swing of the selected line | 0.842 | 0.707 | 0.997 | 0.614 | 0.795 |
+| opposite_drop_v, the cell's 1-side line | 0.105 | 0.092 | 0.122 | 0.091 | 0.094 |
+| Model, functional, fJ an operation | 1124.4 | 882.5 | 1450.2 | 894.6 | 919.3 |
+| Transistors, functional | 1149.0 | 909.1 | 1480.3 | 907.1 | 938.8 |
+| Model, test mode | 908.6 | 696.3 | 1187.9 | 719.7 | 742.3 |
+| Transistors, test mode | 877.1 | 684.4 | 1153.0 | 695.9 | 717.2 |
+
+One pulse takes a floating line from VDD to within 30 mV of VSS at every corner, so the model drains
+a line by one pulse's drop and no further. The fixed energies include the inputs' own toggling in
+the characterisation run, which differs from that of the comparison sequence, and test mode's error
+is the larger because its restores are fewer and larger.
+
+## March C- on the model
+
+`make march-model` runs the BIST (rtl/mbist.sv) on the whole array in each mode against the model
+with its tt_1p20V_25C defaults, 2,560 accesses a mode, from an array of zeros. The record below is
+from commit 0b5f030.
+
+| Mode | Read errors | LPTEST violations | Floating-line violations | Timing violations | Reads | Writes | No-ops | Energy per operation | Per read | Per write |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Functional | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 1127.7 fJ | 1103.1 fJ | 1153.3 fJ |
+| Test | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 831.3 fJ | 798.0 fJ | 865.2 fJ |
+
+Test mode draws 73.7% of the functional energy over the whole March C-, against 66.6% on the
+transistors over up(r0,w1) across a row. The w0 and r0 elements open each word line for one
+operation a word rather than two, so the fixed periphery weighs more.
+
+## BIST
+
+rtl/mbist.sv drives the macro at 100 MHz and reports done, fail, the error count and the address and
+element of the first failing read. benches/bist/bist_bench.sv runs it on the model over the whole
+array in both modes, with a good model and with a stuck-at-0 cell at address 55 and a stuck-at-1
+cell at address 192 planted by the bench. It checks the counts of accesses, reads and writes, that
+test mode keeps LPTEST high on 2,464 accesses, that the model counts no violation, and that each
+stuck cell is reported at its address and at the first element whose read sees it (element 2 for
+the stuck-at-0 cell, element 1 for the stuck-at-1 cell). benches/bist/bist_reset.sv counts the
+BIST's output bits that are unknown at six edges after reset.
+
+The flow (`make flow`, flow/config.mk) takes rtl/mbist.sv through the kit's stock OpenROAD flow with
+CORNERS slow fast and the kit's Liberty, and scripts/flow_figures.py times the routed result with
+OpenSTA, one corner at a time, with the extracted wiring and a 5% derate. flow/constraint.sdc holds
+the BIST's outputs to the macro's 0.3 ns setup and 0.2 ns hold, and its Q input to the macro's
+access time, 1.03 ns to 2.59 ns over the crossings. The BIST has 719 cells, 95 of them flip-flops,
+on a 188.4 um square die. The worst setup path at the slow corner runs from start to the LPTEST
+register, and the worst hold path at the fast corner lies between the two compare stages.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
@@ -184,8 +284,10 @@ standby leakage now meets its 0.8 uA budget.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, Icarus
-Verilog, xschem, Magic and the IHP SG13G2 kit under PDK_ROOT, and KLayout's Python module, which
-.ci/run installs. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+Verilog, xschem, Magic, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by
+default), OpenSTA and the IHP SG13G2 kit under PDK_ROOT, and the Python packages NumPy, pytest,
+KLayout and matplotlib, which .ci/run installs. flow/constraint.sdc sources the SDC helpers that
+signoff installs (/opt/signoff/sdc.tcl). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything failing is listed in signoff/pending, which the test command prints.
 
 | Command | What it does |
@@ -194,6 +296,10 @@ that everything failing is listed in signoff/pending, which the test command pri
 | `make test` | Builds everything, runs the unit tests and the LU.b and wide-metal measurement of the core, runs `signoff run` on signoff/sram_core.toml and signoff/sram256x1.toml, and prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make layout` | Draws the core into build/layout/sram_core.gds |
+| `make bist` | Runs the BIST bench around the model and the reset test in Icarus |
+| `make march-model` | Runs the full-array March C- on the model in both modes and prints its record |
+| `make flow` | Takes the BIST through the kit's OpenROAD flow into build/flow |
+| `python3 scripts/datasheet_plots.py` | Draws the datasheet's plots from the last `signoff run` of signoff/sram256x1.toml |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -232,8 +338,10 @@ item stays open in signoff/pending. Every listed case is kept.
 | spice/ | The levels above: row_decoder, col_mux and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
 | layout/sram_core.tcl | Magic script that draws the core |
 | rtl/mbist.sv | March C- BIST controller |
-| benches/ | ngspice decks, the co-simulated tester (benches/cosim) and its pins and clock (benches/include) |
-| scripts/ | Figures of the macro benches, the read SNM, the pause figures, the LU.b and wide-metal measurement, the layout picture and the generators of regular netlists |
+| rtl/sram256x1_model.sv | Timed model of the macro |
+| flow/ | Configuration and constraints of the BIST's OpenROAD flow |
+| benches/ | ngspice decks, the co-simulated tester (benches/cosim) and its pins and clock (benches/include), the model bench's decks and sequence driver (benches/model), and the BIST bench and reset test (benches/bist) |
+| scripts/ | Figures of the macro benches, the read SNM, the pause figures, the model bench, the flow's figures, the LU.b and wide-metal measurement, the datasheet plots, the layout picture and the generators of regular netlists |
 | tests/ | Unit tests, sequence files (tests/cases) and the planted faults (tests/faults) |
-| doc/ | Design review table, design failures and the layout picture |
+| doc/ | Datasheet with its plots, design review table, design failures and the layout picture |
 | signoff/ | Sign-off configurations of the macro, the core and the crossings, the locked limits and the pending list |
