@@ -55,9 +55,10 @@ def report_figure(report, row):
 
 
 def printed(folder):
-    """Every value that a run printed as "name = number", in its own log and its post script's."""
+    """Every value that a run printed as "name = number": a deck's log, its post script's, or a
+    command bench's."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue

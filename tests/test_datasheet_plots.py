@@ -33,7 +33,7 @@ def with_model(run):
         folder = run / "spec/model" / corner
         folder.mkdir(parents=True)
         lines = [f"{name} = {value:g}" for name, value in zip(datasheet_plots.MODEL_FIGURES, values)]
-        (folder / "run.log").write_text("access_ns = 1.5\n" + "\n".join(lines) + "\n")
+        (folder / "command.log").write_text("access_ns = 1.5\n" + "\n".join(lines) + "\n")
     edit_report(run, {"spec.model_energy_functional": 10.0, "spec.model_energy_test": 12.5})
 
 
@@ -135,7 +135,7 @@ def test_garbled_figure_fails(run, tmp_path, capsys, text):
 
 def test_missing_model_figure_fails(run, tmp_path, capsys):
     with_model(run)
-    drop_line(run / "spec/model/sf_1p08V_m40C/run.log", "transistor_test_fj")
+    drop_line(run / "spec/model/sf_1p08V_m40C/command.log", "transistor_test_fj")
     fails(run, tmp_path, capsys, "model.transistor_test_fj: not printed at sf_1p08V_m40C")
 
 

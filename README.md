@@ -180,9 +180,8 @@ models and netlists, with the core extracted. A characterisation run of the macr
 and a no-operation cycle, the toggle energy and line capacitance fitted to the precharge row's
 energy against the charge that it restored, the swing of one pulse on each line and the access time.
 The model and a second macro run then walk up(r0,w1) over the last three words of a row and across
-the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from
-design runs of `signoff sim signoff/sram256x1.toml model` at commit 0b5f030, which the CI run
-repeats.
+the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from the CI run
+named under Simulation time, and design runs at commit 0b5f030 gave the same.
 
 | Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|
@@ -209,7 +208,7 @@ is the larger because its restores are fewer and larger.
 
 `make march-model` runs the BIST (rtl/mbist.sv) on the whole array in each mode against the model
 with its tt_1p20V_25C defaults, 2,560 accesses a mode, from an array of zeros. The record below is
-from commit 0b5f030.
+from a run at commit 10d0a8e.
 
 | Mode | Read errors | LPTEST violations | Floating-line violations | Timing violations | Reads | Writes | No-ops | Energy per operation | Per read | Per write |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -307,28 +306,32 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 The whole macro holds 2,578 devices, and the extracted core adds 1136 fF of wiring capacitance.
 Each run is one ngspice thread. The table gives the CPU time of each bench in the CI run of commit
-1c78752 on eight cores, taken from the times at which signoff wrote each run's deck and its last
+10d0a8e on eight cores, taken from the times at which signoff wrote each run's deck and its last
 output.
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| march_func | 5 | 20.1 min | 95.2 |
-| march_test | 5 | 20.3 min | 93.9 |
-| rw_mismatch | 20 | 2.2 min | 39.6 |
-| rw_pattern | 5 | 8.0 min | 37.6 |
-| energy | 1 | 15.5 min | 15.5 |
-| access | 5 | 2.1 min | 10.2 |
-| test_pause | 1 | 6.3 min | 6.3 |
-| power | 1 | 5.1 min | 5.1 |
-| core_split (signoff/sram_core.toml) | 5 | 1.0 min | 4.7 |
-| leakage | 1 | 1.8 min | 1.8 |
-| snm | 250 | under 0.1 min | 1.7 |
+| march_test | 5 | 24.2 min | 115.3 |
+| march_func | 5 | 23.4 min | 112.3 |
+| model | 5 | 7.9 min | 37.2 |
+| rw_mismatch | 20 | 1.9 min | 35.0 |
+| rw_pattern | 5 | 6.8 min | 32.3 |
+| energy | 1 | 20.1 min | 20.1 |
+| access | 5 | 2.6 min | 12.5 |
+| test_pause | 1 | 8.3 min | 8.3 |
+| power | 1 | 6.8 min | 6.8 |
+| core_split (signoff/sram_core.toml) | 5 | 0.9 min | 4.3 |
+| flow, on two cores | 1 | 4.2 min | 8.4 |
+| leakage | 1 | 2.3 min | 2.3 |
+| snm | 250 | under 0.1 min | 2.2 |
+| bist | 1 | 0.1 min | 0.1 |
 
-The spec check of signoff/sram256x1.toml took 2799 s, and the energy run, started last, set its
-end. The whole clean-clone `.ci/run` took 54 min 2 s on eight cores and 307 CPU minutes, and ended in
-SIGNOFF PASS for signoff/sram_core.toml and SIGNOFF OPEN for signoff/sram256x1.toml, with both faults
-checks passing. A machine with two cores would need over 150 minutes, more than CI's 120, so that
-item stays open in signoff/pending. Every listed case is kept.
+The spec check of signoff/sram256x1.toml took 3244 s and its faults check 917 s, most of it the
+energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 70 min 36 s on eight
+cores and 413 CPU minutes, and ended in SIGNOFF PASS for both signoff/sram_core.toml and
+signoff/sram256x1.toml, with every faults check passing. A machine with two cores would need over
+200 minutes, more than CI's 120, so that item stays open in signoff/pending. Every listed case is
+kept.
 
 ## Files
 
