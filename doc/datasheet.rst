@@ -99,7 +99,8 @@ Timing
 
 Setup and hold are the launch times at which the transistor benches apply every input, and with
 which rw_pattern read and wrote without error at all five corners. The input register alone needs
-less (0.068 ns setup and 0.044 ns hold at ss_1p08V_m40C, benches/dff_timing.sp on its schematic).
+less (0.068 ns setup and 0.044 ns hold at ss_1p08V_m40C, from the design runs of
+benches/dff_timing.sp on its schematic that the README lists under Block figures).
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +144,9 @@ less (0.068 ns setup and 0.044 ns hold at ss_1p08V_m40C, benches/dff_timing.sp o
    * - ff devices, 1.32 V, -40 C (crossing)
      - 1.03 ns
 
-The five corners come from the CI run. The two crossings come from `make crossings`, run outside CI
-as the README records. The slowest access is at slow devices, low supply and high temperature,
+The five corners come from the CI run. The two crossings come from access runs of
+signoff/crossings.toml at commit 3751554, outside CI, with the extracted core, as the README's
+section Crossings records. The slowest access is at slow devices, low supply and high temperature,
 which is not one of the sign-off corners.
 
 .. image:: access_time.png
@@ -295,8 +297,8 @@ The timed model
 ---------------
 
 rtl/sram256x1_model.sv has the macro's pins. Its parameters set one corner: the access time, the
-periphery energy of a read, a write and a no-operation cycle, the precharge energy of each column
-and the capacitance and swing of its bit lines. It keeps the voltage of every bit line and adds the
+energy outside the precharge row of a read, a write and a no-operation cycle, the precharge energy
+of each column and the capacitance and swing of its bit lines. It keeps the voltage of every bit line and adds the
 energy of each operation from these events. Its defaults are the tt_1p20V_25C parameters printed by
 the model bench. The same bench prints the parameters of every other corner.
 

@@ -53,7 +53,7 @@ from the CI run of the first cut, on the schematic.
      - Fatal on two cores
      - The rate is measured on the first macro runs and recorded in the README, and cycle counts
        are cut before any corner or row.
-     - README, section Simulation rate.
+     - README, section Simulation time.
    * - R6
      - A mismatch bench printing only a zero error count cannot show that mismatch acts.
      - Serious

@@ -21,7 +21,7 @@ INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.I)
 SIMULATOR_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                              r"unable to open|could not find|no such", re.I | re.M)
 
-# the characterisation sequence: its operations, the column each selects and whether it is test mode
+# operations of tests/cases/model_characterise.seq by role, and the column each one selects
 CHARACTERISE_WRITES = (1, 3)
 CHARACTERISE_READS = (2, 4)
 CHARACTERISE_NOP = 5
@@ -151,7 +151,7 @@ def characterise(vectors, vdd):
     time = vector(vectors, "time")
     supply = at(time, vector(vectors, "vdd"), edges[0])
 
-    # energy of each operation, periphery and precharge row apart
+    # energy of each operation, the precharge row apart from the rest (periphery and cells)
     parts = {}
     for operation in OPERATIONS:
         start, stop = window(vectors, edges, operation)

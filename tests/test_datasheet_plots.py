@@ -7,7 +7,7 @@ import pytest
 from scripts import datasheet_plots
 
 ROOT = Path(__file__).resolve().parents[1]
-CASE = ROOT / "tests/cases/datasheet_run"
+CASE = ROOT / "tests/cases/datasheet_run.json"
 LIMITS = ROOT / "signoff/sram256x1.limits.toml"
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_m40C", "ff_1p32V_105C", "sf_1p08V_m40C", "fs_1p08V_105C"]
 
@@ -21,10 +21,19 @@ MODEL = {
 }
 
 
+# The case file holds a signoff report and, for each run, the lines its post script printed and the
+# head of its netlist. The fixture lays them out as a signoff run folder.
 @pytest.fixture
 def run(tmp_path):
+    case = json.loads(CASE.read_text())
     folder = tmp_path / "run"
-    shutil.copytree(CASE, folder)
+    folder.mkdir()
+    (folder / "report.json").write_text(json.dumps(case["report"]))
+    for name, files in case["runs"].items():
+        where = folder / "spec" / name
+        where.mkdir(parents=True)
+        (where / "post.log").write_text("\n".join(files["printed"]) + "\n")
+        (where / "cells.spice").write_text("\n".join(files["netlist"]) + "\n")
     return folder
 
 
@@ -64,21 +73,21 @@ def test_limits_give_the_five_corners_and_4_ns():
     assert datasheet_plots.corners_and_limit(LIMITS) == (CORNERS, 4.0)
 
 
-def test_reads_the_access_time_of_each_corner():
-    report = datasheet_plots.load_report(CASE)
-    times = datasheet_plots.access_times(CASE, report, CORNERS)
+def test_reads_the_access_time_of_each_corner(run):
+    report = datasheet_plots.load_report(run)
+    times = datasheet_plots.access_times(run, report, CORNERS)
     assert times == {"tt_1p20V_25C": 1.5, "ss_1p08V_m40C": 2.25, "ff_1p32V_105C": 1.25,
                      "sf_1p08V_m40C": 1.75, "fs_1p08V_105C": 2.0}
 
 
-def test_splits_the_energy_of_each_mode():
-    parts = datasheet_plots.energy(CASE, datasheet_plots.load_report(CASE))
+def test_splits_the_energy_of_each_mode(run):
+    parts = datasheet_plots.energy(run, datasheet_plots.load_report(run))
     assert parts["func"] == {"total": 1000, "precharge": 400, "periphery": 590, "array": pytest.approx(10)}
     assert parts["test"] == {"total": 600, "precharge": 100, "periphery": 496, "array": pytest.approx(4)}
 
 
-def test_no_model_row_in_the_report_leaves_the_model_out():
-    assert datasheet_plots.model(CASE, datasheet_plots.load_report(CASE), CORNERS) is None
+def test_no_model_row_in_the_report_leaves_the_model_out(run):
+    assert datasheet_plots.model(run, datasheet_plots.load_report(run), CORNERS) is None
 
 
 def test_reads_the_model_at_each_corner(run):

@@ -1,4 +1,0 @@
-
-* sram_core, extracted by Magic
-.subckt sram_core BL0 VSS
-.ends

@@ -176,8 +176,8 @@ window loses that access and counts a timing violation.
 
 The model bench (scripts/model_bench.py, bench model) runs at each corner through the corner's
 models and netlists, with the core extracted. A characterisation run of the macro on row 5
-(tests/cases/model_characterise.seq) gives the parameters: the periphery energy of a write, a read
-and a no-operation cycle, the toggle energy and line capacitance fitted to the precharge row's
+(tests/cases/model_characterise.seq) gives the parameters: the energy outside the precharge row
+(periphery and cells) of a write, a read and a no-operation cycle, the toggle energy and line capacitance fitted to the precharge row's
 energy against the charge that it restored, the swing of one pulse on each line and the access time.
 The model and a second macro run then walk up(r0,w1) over the last three words of a row and across
 the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from the CI run
@@ -186,9 +186,9 @@ named under Simulation time, and design runs at commit 0b5f030 gave the same.
 | Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|
 | access_ns | 1.559 | 2.117 | 1.347 | 1.713 | 2.176 |
-| read_fj, periphery | 714.4 | 552.9 | 944.3 | 564.7 | 585.3 |
-| write_fj, periphery | 758.0 | 536.5 | 1009.5 | 599.7 | 615.2 |
-| nop_fj, periphery | 446.0 | 349.5 | 591.7 | 358.7 | 363.0 |
+| read_fj, outside the precharge row | 714.4 | 552.9 | 944.3 | 564.7 | 585.3 |
+| write_fj, outside the precharge row | 758.0 | 536.5 | 1009.5 | 599.7 | 615.2 |
+| nop_fj, outside the precharge row | 446.0 | 349.5 | 591.7 | 358.7 | 363.0 |
 | toggle_fj, a column's PCHB pulse | 0.495 | 0.297 | 0.841 | 0.347 | 0.470 |
 | line_ff, bit-line capacitance | 15.54 | 16.66 | 15.46 | 15.59 | 15.68 |
 | pulse_drop_v, one pulse on a line | 1.226 | 1.093 | 1.345 | 1.080 | 1.104 |
@@ -234,9 +234,11 @@ The flow (`make flow`, flow/config.mk) takes rtl/mbist.sv through the kit's stoc
 CORNERS slow fast and the kit's Liberty, and scripts/flow_figures.py times the routed result with
 OpenSTA, one corner at a time, with the extracted wiring and a 5% derate. flow/constraint.sdc holds
 the BIST's outputs to the macro's 0.3 ns setup and 0.2 ns hold, and its Q input to the macro's
-access time, 1.03 ns to 2.59 ns over the crossings. The BIST has 719 cells, 95 of them flip-flops,
-on a 188.4 um square die. The worst setup path at the slow corner runs from start to the LPTEST
-register, and the worst hold path at the fast corner lies between the two compare stages.
+access time, 1.03 ns to 2.59 ns over the crossings. In the CI run the BIST has 719 cells, 95 of them
+flip-flops, on a 188.4 um square die. In the flow's design runs the worst setup path at the slow
+corner ran from start to the LPTEST register, and the worst hold path at the fast corner lay between
+the two compare stages. Both corners are timed on the flow's one wiring extraction, made with the
+platform's nominal rules, so the wiring is not scaled to the slow or fast corner.
 
 ## Crossings
 
