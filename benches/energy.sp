@@ -5,8 +5,8 @@
 .include build/bench/background_zero.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/energy.vvp"] delay=500p
 
-* 2 x 33 accesses from edge 1, energy counted from edge 1 to edge 67
-.tran 0.5n 680n uic
+* 2 x 33 accesses from edge 1 and four no-operation cycles; energy counted from edge 1 to edge 71
+.tran 0.5n 712n uic
 
 .control
 set filetype=binary

@@ -5,6 +5,9 @@ import sys
 
 ROWS = COLUMNS = 16
 
+# the supply straps of the top level, precharge row and array first, then the periphery groups
+STRAPS = ("pre", "array", "clock", "chain", "row", "column", "data")
+
 BACKGROUNDS = {
     "zero": lambda row, column: 0,
     "one": lambda row, column: 1,
@@ -33,9 +36,9 @@ def background(name, core="xdut.xcore"):
 
 
 def saves():
-    names = ["clk", "q", "check", "expect", "vdd", "i(vdd)", "@r.xdut.xstrappre.r1[i]",
-             "@r.xdut.xstraparray.r1[i]",
-             "xdut.dl", "xdut.dlb", "xdut.sae", "xdut.wde", "xdut.prb"]
+    names = ["clk", "q", "check", "expect", "vdd", "i(vdd)"]
+    names += [f"@r.xdut.xstrap{group}.r1[i]" for group in STRAPS]
+    names += ["xdut.dl", "xdut.dlb", "xdut.sae", "xdut.wde", "xdut.prb"]
     names += [f"xdut.wl{r}" for r in range(ROWS)]
     names += [f"xdut.xcore.xpre{c}_pchb" for c in range(COLUMNS)]
     names += storage_nodes()

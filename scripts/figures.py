@@ -15,8 +15,21 @@ FIRST_EDGE = 5e-9
 PRECHARGE_STRAP = "i(@r.xdut.xstrappre.r1[i])"
 ARRAY_STRAP = "i(@r.xdut.xstraparray.r1[i])"
 
+# periphery groups, each on a strap of its own
+GROUPS = ("clock", "chain", "row", "column", "data")
+GROUP_STRAPS = {group: f"i(@r.xdut.xstrap{group}.r1[i])" for group in GROUPS}
+
+# the groups must account for the periphery's supply charge to within this share of the total
+UNASSIGNED_TOLERANCE = 0.01
+
 # a read error is a Q more than 10% of VDD away from the expected rail
 READ_TOLERANCE = 0.1
+
+# the energy bench: up(r0,w1) over a row and the first access of the next in each mode, then
+# no-operation cycles, the first of which is left out of the idle figures
+ENERGY_OPERATIONS = 33
+ENERGY_NOP_SETTLE = 1
+ENERGY_NOPS = 3
 
 # check and expect are sampled this long before the strobe edge, where they are settled
 SAMPLE_AHEAD = 0.2e-9
@@ -146,7 +159,8 @@ def read_errors(vectors, vdd):
 
 
 def energies(vectors, start, stop):
-    """Supply energy of the whole macro and of its precharge row and array straps over [start, stop]."""
+    """Supply energy over [start, stop] of the whole macro, of its precharge row and array straps and
+    of each periphery group's strap."""
     time = vector(vectors, "time")
     supply = vector(vectors, "vdd")
     current = -vector(vectors, "i(vdd)")
@@ -159,9 +173,17 @@ def energies(vectors, start, stop):
         values = np.interp(grid, time, power)
         return float(np.trapezoid(values, grid))
 
-    precharge = vector(vectors, PRECHARGE_STRAP) * supply
-    array = vector(vectors, ARRAY_STRAP) * supply
-    return {"total": integral(supply * current), "precharge": integral(precharge), "array": integral(array)}
+    parts = {"total": integral(supply * current),
+             "precharge": integral(vector(vectors, PRECHARGE_STRAP) * supply),
+             "array": integral(vector(vectors, ARRAY_STRAP) * supply)}
+    for group, strap in GROUP_STRAPS.items():
+        parts[group] = integral(vector(vectors, strap) * supply)
+
+    # a device fed from VDD past every strap would leave charge that no group accounts for
+    unassigned = parts["total"] - parts["precharge"] - parts["array"] - sum(parts[g] for g in GROUPS)
+    if abs(unassigned) > UNASSIGNED_TOLERANCE * abs(parts["total"]):
+        raise FigureError(f"{unassigned * 1e15:.3g} fJ of {parts['total'] * 1e15:.3g} fJ passed no strap")
+    return parts
 
 
 def precharge_overlaps(vectors, vdd):
@@ -232,13 +254,16 @@ def figures(bench, vectors, vdd):
     if bench == "access":
         found["tacc_ns"] = access_time(vectors, vdd, [capture(edges, 4), capture(edges, 6)]) * 1e9
     if bench == "energy":
-        operations = 33
-        functional = energies(vectors, capture(edges, 1), capture(edges, 1 + operations))
-        test = energies(vectors, capture(edges, 1 + operations), capture(edges, 1 + 2 * operations))
-        for mode, parts in (("func", functional), ("test", test)):
-            found[f"{mode}_fj"] = parts["total"] / operations * 1e15
-            found[f"{mode}_precharge_fj"] = parts["precharge"] / operations * 1e15
-            found[f"{mode}_periphery_fj"] = (parts["total"] - parts["precharge"] - parts["array"]) / operations * 1e15
+        first_nop = 1 + 2 * ENERGY_OPERATIONS + ENERGY_NOP_SETTLE
+        windows = {"func": (1, ENERGY_OPERATIONS), "test": (1 + ENERGY_OPERATIONS, ENERGY_OPERATIONS),
+                   "nop": (first_nop, ENERGY_NOPS)}
+        for mode, (first, count) in windows.items():
+            parts = energies(vectors, capture(edges, first), capture(edges, first + count))
+            found[f"{mode}_fj"] = parts["total"] / count * 1e15
+            found[f"{mode}_precharge_fj"] = parts["precharge"] / count * 1e15
+            found[f"{mode}_periphery_fj"] = (parts["total"] - parts["precharge"] - parts["array"]) / count * 1e15
+            for group in GROUPS:
+                found[f"{mode}_{group}_fj"] = parts[group] / count * 1e15
         found["ratio_pct"] = found["test_fj"] / found["func_fj"] * 100
         found["overlaps"] = precharge_overlaps(vectors, vdd)
     if bench == "power":

@@ -13,30 +13,30 @@
 .subckt sram256x1 CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST Q VDD VSS
 
 * clock buffer for the twelve registers and the timing chain
-xclk1 CLK CLKN VDD VSS inv
-xclk2 CLKN CLKI VDD VSS inv_drive
+xclk1 CLK CLKN VDDCLOCK VSS inv
+xclk2 CLKN CLKI VDDCLOCK VSS inv_drive
 
 * input registers
-xra0 A0 CLKI AR0 ARB0 VDD VSS dff
-xra1 A1 CLKI AR1 ARB1 VDD VSS dff
-xra2 A2 CLKI AR2 ARB2 VDD VSS dff
-xra3 A3 CLKI AR3 ARB3 VDD VSS dff
-xra4 A4 CLKI AR4 ARB4 VDD VSS dff
-xra5 A5 CLKI AR5 ARB5 VDD VSS dff
-xra6 A6 CLKI AR6 ARB6 VDD VSS dff
-xra7 A7 CLKI AR7 ARB7 VDD VSS dff
-xrce CE CLKI CER CERB VDD VSS dff
-xrwe WE CLKI WER WERB VDD VSS dff
-xrd D CLKI DR DRB VDD VSS dff
-xrlp LPTEST CLKI LPT LPTB VDD VSS dff
+xra0 A0 CLKI AR0 ARB0 VDDCLOCK VSS dff
+xra1 A1 CLKI AR1 ARB1 VDDCLOCK VSS dff
+xra2 A2 CLKI AR2 ARB2 VDDCLOCK VSS dff
+xra3 A3 CLKI AR3 ARB3 VDDCLOCK VSS dff
+xra4 A4 CLKI AR4 ARB4 VDDCLOCK VSS dff
+xra5 A5 CLKI AR5 ARB5 VDDCLOCK VSS dff
+xra6 A6 CLKI AR6 ARB6 VDDCLOCK VSS dff
+xra7 A7 CLKI AR7 ARB7 VDDCLOCK VSS dff
+xrce CE CLKI CER CERB VDDCLOCK VSS dff
+xrwe WE CLKI WER WERB VDDCLOCK VSS dff
+xrd D CLKI DR DRB VDDCLOCK VSS dff
+xrlp LPTEST CLKI LPT LPTB VDDCLOCK VSS dff
 
 * test mode only on an access, so a no-operation cycle precharges every column
-xlpg LPT CER LPRB VDD VSS nand2
-xlpr LPRB LPR VDD VSS inv
+xlpg LPT CER LPRB VDDCLOCK VSS nand2
+xlpr LPRB LPR VDDCLOCK VSS inv
 
 xrow CLKI AR4 ARB4 AR5 ARB5 AR6 ARB6 AR7 ARB7 CER CERB WER WERB
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ SAE WDE PR PRB VDD VSS row_decoder
++ SAE WDE PR PRB VDDCHAIN VDDROW VSS row_decoder
 
 xcol AR0 ARB0 AR1 ARB1 AR2 ARB2 AR3 ARB3
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -44,7 +44,7 @@ xcol AR0 ARB0 AR1 ARB1 AR2 ARB2 AR3 ARB3
 + DL DLB
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15
 + CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15
-+ VDD VSS col_mux
++ VDDCOLUMN VSS col_mux
 
 xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -53,11 +53,16 @@ xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15
 + PR PRB LPR VDDPRE VDDARRAY VSS sram_core
 
-xsense DL DLB PRB SAE Q VDD VSS sense_amp
-xwrite DR WDE DL DLB VDD VSS write_driver
+xsense DL DLB PRB SAE Q VDDDATA VSS sense_amp
+xwrite DR WDE DL DLB VDDDATA VSS write_driver
 
-* The precharge row and the cells take their supply through their own 1 ohm Metal straps, whose
-* currents give the benches the core's share of the supply charge.
+* Each energy group takes its supply through a 1 ohm Metal strap of its own, whose current gives the
+* benches that group's share of the supply charge.
 xstrappre VDD VDDPRE Rparasitic r=1
 xstraparray VDD VDDARRAY Rparasitic r=1
+xstrapclock VDD VDDCLOCK Rparasitic r=1
+xstrapchain VDD VDDCHAIN Rparasitic r=1
+xstraprow VDD VDDROW Rparasitic r=1
+xstrapcolumn VDD VDDCOLUMN Rparasitic r=1
+xstrapdata VDD VDDDATA Rparasitic r=1
 .ends sram256x1
