@@ -242,6 +242,23 @@ def capture(edges, access):
     return edges[access - 1]
 
 
+def energy_figures(vectors, edges):
+    """Energy an operation in each mode and of a no-operation cycle, fJ, whole and by part."""
+    first_nop = 1 + 2 * ENERGY_OPERATIONS + ENERGY_NOP_SETTLE
+    windows = {"func": (1, ENERGY_OPERATIONS), "test": (1 + ENERGY_OPERATIONS, ENERGY_OPERATIONS),
+               "nop": (first_nop, ENERGY_NOPS)}
+    found = {}
+    for mode, (first, count) in windows.items():
+        parts = energies(vectors, capture(edges, first), capture(edges, first + count))
+        found[f"{mode}_fj"] = parts["total"] / count * 1e15
+        found[f"{mode}_precharge_fj"] = parts["precharge"] / count * 1e15
+        found[f"{mode}_periphery_fj"] = (parts["total"] - parts["precharge"] - parts["array"]) / count * 1e15
+        for group in GROUPS:
+            found[f"{mode}_{group}_fj"] = parts[group] / count * 1e15
+    found["ratio_pct"] = found["test_fj"] / found["func_fj"] * 100
+    return found
+
+
 def figures(bench, vectors, vdd):
     edges = clock_edges(vectors, vdd)
     found = {"undecided": undecided(vectors, vdd, capture(edges, 1))}
@@ -254,17 +271,7 @@ def figures(bench, vectors, vdd):
     if bench == "access":
         found["tacc_ns"] = access_time(vectors, vdd, [capture(edges, 4), capture(edges, 6)]) * 1e9
     if bench == "energy":
-        first_nop = 1 + 2 * ENERGY_OPERATIONS + ENERGY_NOP_SETTLE
-        windows = {"func": (1, ENERGY_OPERATIONS), "test": (1 + ENERGY_OPERATIONS, ENERGY_OPERATIONS),
-                   "nop": (first_nop, ENERGY_NOPS)}
-        for mode, (first, count) in windows.items():
-            parts = energies(vectors, capture(edges, first), capture(edges, first + count))
-            found[f"{mode}_fj"] = parts["total"] / count * 1e15
-            found[f"{mode}_precharge_fj"] = parts["precharge"] / count * 1e15
-            found[f"{mode}_periphery_fj"] = (parts["total"] - parts["precharge"] - parts["array"]) / count * 1e15
-            for group in GROUPS:
-                found[f"{mode}_{group}_fj"] = parts[group] / count * 1e15
-        found["ratio_pct"] = found["test_fj"] / found["func_fj"] * 100
+        found.update(energy_figures(vectors, edges))
         found["overlaps"] = precharge_overlaps(vectors, vdd)
     if bench == "power":
         cycles = 20

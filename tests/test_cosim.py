@@ -193,7 +193,7 @@ def test_sequence_program(built, tmp_path, program):
 def test_sequence_lengths():
     lengths = {name: len(read_sequence(ROOT / "tests" / "cases" / f"{name}.seq")[1]) for name in SEQUENCES}
     assert lengths["rw_pattern"] == 24
-    assert lengths["energy"] == 66
+    assert lengths["energy"] == 70
     assert lengths["power"] == 20
     assert lengths["rw_mismatch"] == 6 and lengths["access"] == 6
     assert lengths["test_pause"] == 24

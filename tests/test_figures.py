@@ -84,13 +84,18 @@ def test_undecided_needs_every_node(tmp_path):
         figures.undecided(vectors, VDD, edge(1))
 
 
-def supplies(time, total_ma, precharge_ma, array_ma):
-    return {
-        "vdd": np.full_like(time, VDD),
-        "i(vdd)": -np.asarray(total_ma) * 1e-3,
-        figures.PRECHARGE_STRAP: np.asarray(precharge_ma) * 1e-3,
-        figures.ARRAY_STRAP: np.asarray(array_ma) * 1e-3,
-    }
+def supplies(time, total_ma, precharge_ma, array_ma, groups_ma=None):
+    """Supply vectors; the periphery groups share what the precharge row and array leave, in
+    unequal parts unless given."""
+    total, precharge, array = (np.asarray(values, dtype=float) for values in (total_ma, precharge_ma, array_ma))
+    if groups_ma is None:
+        rest = total - precharge - array
+        groups_ma = {group: rest * share for group, share in zip(figures.GROUPS, (0.4, 0.25, 0.2, 0.1, 0.05))}
+    vectors = {"vdd": np.full_like(time, VDD), "i(vdd)": -total * 1e-3,
+               figures.PRECHARGE_STRAP: precharge * 1e-3, figures.ARRAY_STRAP: array * 1e-3}
+    for group, current in groups_ma.items():
+        vectors[figures.GROUP_STRAPS[group]] = np.asarray(current, dtype=float) * 1e-3
+    return vectors
 
 
 def test_energies_of_known_currents(tmp_path):
@@ -101,6 +106,56 @@ def test_energies_of_known_currents(tmp_path):
     assert parts["total"] == pytest.approx(2e-3 * VDD * 2e-9, rel=0.02, abs=0)
     assert parts["precharge"] == pytest.approx(1e-3 * VDD * 2e-9, rel=0.02, abs=0)
     assert parts["array"] == pytest.approx(0.5e-3 * VDD * 2e-9, rel=0.02, abs=0)
+    assert parts["clock"] == pytest.approx(0.4 * 0.5e-3 * VDD * 2e-9, rel=0.02, abs=0)
+    assert parts["data"] == pytest.approx(0.05 * 0.5e-3 * VDD * 2e-9, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [("clock", "row"), ("row", "clock")])
+def test_energies_keep_each_group_on_its_own_strap(tmp_path, first, second):
+    time = timeline(3)
+    pulse = np.where((time >= edge(1)) & (time < edge(1) + 1e-9), 1.0, 0.0)
+    groups = {group: np.zeros_like(time) for group in figures.GROUPS}
+    groups[first], groups[second] = 3 * pulse, pulse
+    vectors = raw(tmp_path, {"time": time, **supplies(time, 4 * pulse, 0 * pulse, 0 * pulse, groups)})
+    parts = figures.energies(vectors, edge(1), edge(2))
+    assert parts[first] == pytest.approx(3 * parts[second], rel=0.02)
+    assert parts[first] == pytest.approx(3e-3 * VDD * 1e-9, rel=0.02)
+
+
+def test_energies_fail_without_a_group_strap(tmp_path):
+    time = timeline(3)
+    vectors = supplies(time, np.ones_like(time), 0 * time, 0 * time)
+    vectors.pop(figures.GROUP_STRAPS["column"])
+    with pytest.raises(figures.FigureError):
+        figures.energies(raw(tmp_path, {"time": time, **vectors}), edge(1), edge(2))
+
+
+def test_energies_fail_on_charge_that_passed_no_strap(tmp_path):
+    time = timeline(3)
+    groups = {group: 0.19 * np.ones_like(time) for group in figures.GROUPS}
+    vectors = raw(tmp_path, {"time": time, **supplies(time, np.ones_like(time), 0 * time, 0 * time, groups)})
+    with pytest.raises(figures.FigureError):
+        figures.energies(vectors, edge(1), edge(2))
+
+
+def test_energy_figures_take_each_mode_and_the_settled_no_operations(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "ENERGY_OPERATIONS", 2)
+    cycles = 1 + 2 * 2 + 1 + 3 + 1
+    time = timeline(cycles)
+    # a charge a cycle of 3 pC in functional mode, 2 in test mode, 5 in the settling cycle, then 1
+    charge = {1: 3, 2: 3, 3: 2, 4: 2, 5: 5, 6: 1, 7: 1, 8: 1}
+    total = np.zeros_like(time)
+    for n, coulombs in charge.items():
+        total[(time >= edge(n)) & (time < edge(n) + 1e-9)] = coulombs * 1e-12 / 1e-9 * 1e3
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **supplies(time, total, 0.1 * total, 0.1 * total)})
+    found = figures.energy_figures(vectors, figures.clock_edges(vectors, VDD)[1:])
+    assert found["func_fj"] == pytest.approx(3e3 * VDD, rel=0.02)
+    assert found["test_fj"] == pytest.approx(2e3 * VDD, rel=0.02)
+    assert found["nop_fj"] == pytest.approx(1e3 * VDD, rel=0.02)
+    assert found["ratio_pct"] == pytest.approx(200 / 3, rel=0.02)
+    assert found["func_periphery_fj"] == pytest.approx(0.8 * 3e3 * VDD, rel=0.02)
+    assert found["test_clock_fj"] == pytest.approx(0.4 * 0.8 * 2e3 * VDD, rel=0.02)
+    assert found["nop_chain_fj"] == pytest.approx(0.25 * 0.8 * 1e3 * VDD, rel=0.02)
 
 
 def test_energies_window_must_hold_points(tmp_path):

@@ -89,7 +89,8 @@ def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
     current = np.where(time < split, 100e-6, 50e-6)
     vectors = {"time": time, "clk": clock(time), "vdd": np.full_like(time, VDD), "i(vdd)": -current,
                **quiet_reads(time), **storage(time),
-               figures.PRECHARGE_STRAP: np.zeros_like(time), figures.ARRAY_STRAP: np.zeros_like(time)}
+               figures.PRECHARGE_STRAP: np.zeros_like(time), figures.ARRAY_STRAP: np.zeros_like(time),
+               **{strap: current / len(figures.GROUPS) for strap in figures.GROUP_STRAPS.values()}}
     path = tmp_path / "compare.raw"
     write_raw(path, vectors)
     found = model_bench.transistor_energy(figures.read_raw(str(path)), VDD)
