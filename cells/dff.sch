@@ -7,53 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {local clock pair} -40 -480 0 0 0.2 0.2 {}
-T {one small inverter on CLK, since twelve registers share the macro clock} -40 -450 0 0 0.2 0.2 {}
+T {clock phases CLK and CLKB come from outside, shared by every register of one clock} -40 -480 0 0 0.2 0.2 {}
 T {master, open while CLK is low} 360 -480 0 0 0.2 0.2 {}
 T {slave, open while CLK is high} 960 -480 0 0 0.2 0.2 {}
 T {keepers are clocked inverters at minimum size, so no gate fights them on a transfer} 760 280 0 0 0.2 0.2 {}
 T {master inverter and slave gate widened for clock to Q} 560 -450 0 0 0.2 0.2 {}
 T {output inverters for about 8 fF of decoder gates} 1560 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPC1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.153p ad=0.153p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=CLK}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=clkb}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=clkb}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=CLK}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPC2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.153p ad=0.153p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=clkb}
-C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=clk_local}
-C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNC2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=clk_local}
-C {lab_pin.sym} 180 0 0 0 {name=l14 lab=clkb}
-C {lab_pin.sym} 220 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 -230 0 1 {name=l17 lab=D}
-C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=clk_local}
+C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=CLK}
 C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=master}
 C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=D}
-C {lab_pin.sym} 380 0 0 0 {name=l22 lab=clkb}
+C {lab_pin.sym} 380 0 0 0 {name=l22 lab=CLKB}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=master}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPM1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -74,7 +45,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -360 0 0 {name=MPF2 l=0.13u w=0.15u ng=1 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 820 -390 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 780 -360 0 0 {name=l34 lab=clkb}
+C {lab_pin.sym} 780 -360 0 0 {name=l34 lab=CLKB}
 C {lab_pin.sym} 820 -330 0 1 {name=l35 lab=master_keep_p}
 C {lab_pin.sym} 820 -360 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPF1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -95,21 +66,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MNF2 l=0.13u w=0.15u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 820 130 0 1 {name=l45 lab=master_keep_n}
-C {lab_pin.sym} 780 160 0 0 {name=l46 lab=clk_local}
+C {lab_pin.sym} 780 160 0 0 {name=l46 lab=CLK}
 C {lab_pin.sym} 820 190 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 160 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPT3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l49 lab=master_b}
-C {lab_pin.sym} 980 -200 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 980 -200 0 0 {name=l50 lab=CLKB}
 C {lab_pin.sym} 1020 -170 0 1 {name=l51 lab=slave_b}
 C {lab_pin.sym} 1020 -200 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNT3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1020 -30 0 1 {name=l53 lab=master_b}
-C {lab_pin.sym} 980 0 0 0 {name=l54 lab=clk_local}
+C {lab_pin.sym} 980 0 0 0 {name=l54 lab=CLK}
 C {lab_pin.sym} 1020 30 0 1 {name=l55 lab=slave_b}
 C {lab_pin.sym} 1020 0 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -130,7 +101,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MPG2 l=0.13u w=0.15u ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1420 -390 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 1380 -360 0 0 {name=l66 lab=clk_local}
+C {lab_pin.sym} 1380 -360 0 0 {name=l66 lab=CLK}
 C {lab_pin.sym} 1420 -330 0 1 {name=l67 lab=slave_keep_p}
 C {lab_pin.sym} 1420 -360 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPG1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -151,7 +122,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 160 0 0 {name=MNG2 l=0.13u w=0.15u ng=1 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 1420 130 0 1 {name=l77 lab=slave_keep_n}
-C {lab_pin.sym} 1380 160 0 0 {name=l78 lab=clkb}
+C {lab_pin.sym} 1380 160 0 0 {name=l78 lab=CLKB}
 C {lab_pin.sym} 1420 190 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1420 160 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MPQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -184,6 +155,7 @@ C {lab_pin.sym} 1820 30 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l96 lab=VSS}
 C {ipin.sym} -300 -560 0 0 {name=p1 lab=D}
 C {ipin.sym} -300 -530 0 0 {name=p2 lab=CLK}
+C {ipin.sym} -300 -500 0 0 {name=p7 lab=CLKB}
 C {opin.sym} -200 -560 0 0 {name=p3 lab=Q}
 C {opin.sym} -200 -530 0 0 {name=p4 lab=QB}
 C {iopin.sym} -100 -560 0 0 {name=p5 lab=VDD}

@@ -6,5 +6,5 @@ crossing_benches := access leakage snm sense_offset dff_timing write_far
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings.toml $(crossing_benches) --corner $(crossing_corners) \
+	signoff sim benches/crossings.toml $(crossing_benches) --corner $(crossing_corners) \
 	  -j $(jobs) --out build/signoff/crossings 2>&1 | tee build/crossings/summary.log

@@ -1,40 +1,19 @@
 * sram256x1 top level
 
+.include registers.spice
 .include row_decoder.spice
 .include col_mux.spice
 .include sram_core.spice
-.include ../build/cells/dff.spice
 .include ../build/cells/sense_amp.spice
 .include ../build/cells/write_driver.spice
-.include ../build/cells/inv.spice
-.include ../build/cells/inv_drive.spice
-.include ../build/cells/nand2.spice
 
 .subckt sram256x1 CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST Q VDD VSS
 
-* clock buffer for the twelve registers and the timing chain
-xclk1 CLK CLKN VDDCLOCK VSS inv
-xclk2 CLKN CLKI VDDCLOCK VSS inv_drive
+xregisters CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST
++ GCLK AR0 ARB0 AR1 ARB1 AR2 ARB2 AR3 ARB3 AR4 ARB4 AR5 ARB5 AR6 ARB6 AR7 ARB7
++ WER WERB DR LPR VDDCLOCK VSS registers
 
-* input registers
-xra0 A0 CLKI AR0 ARB0 VDDCLOCK VSS dff
-xra1 A1 CLKI AR1 ARB1 VDDCLOCK VSS dff
-xra2 A2 CLKI AR2 ARB2 VDDCLOCK VSS dff
-xra3 A3 CLKI AR3 ARB3 VDDCLOCK VSS dff
-xra4 A4 CLKI AR4 ARB4 VDDCLOCK VSS dff
-xra5 A5 CLKI AR5 ARB5 VDDCLOCK VSS dff
-xra6 A6 CLKI AR6 ARB6 VDDCLOCK VSS dff
-xra7 A7 CLKI AR7 ARB7 VDDCLOCK VSS dff
-xrce CE CLKI CER CERB VDDCLOCK VSS dff
-xrwe WE CLKI WER WERB VDDCLOCK VSS dff
-xrd D CLKI DR DRB VDDCLOCK VSS dff
-xrlp LPTEST CLKI LPT LPTB VDDCLOCK VSS dff
-
-* test mode only on an access, so a no-operation cycle precharges every column
-xlpg LPT CER LPRB VDDCLOCK VSS nand2
-xlpr LPRB LPR VDDCLOCK VSS inv
-
-xrow CLKI AR4 ARB4 AR5 ARB5 AR6 ARB6 AR7 ARB7 CER CERB WER WERB
+xrow GCLK AR4 ARB4 AR5 ARB5 AR6 ARB6 AR7 ARB7 WER WERB
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + SAE WDE PR PRB VDDCHAIN VDDROW VSS row_decoder
 
