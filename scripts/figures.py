@@ -259,6 +259,43 @@ def energy_figures(vectors, edges):
     return found
 
 
+# standby is averaged over the last 5 us of the leakage run, after the clock has stayed low for 4.9 us
+STANDBY_WINDOW = 5e-6
+STANDBY_QUIET = 4.9e-6
+STANDBY_POINTS = 40
+
+
+def standby_figures(vectors, vdd):
+    """Mean standby current of the whole macro and of its precharge row and array, uA, and the drift
+    of each, the mean over the window's second half less that over its first half."""
+    time = vector(vectors, "time")
+    stop = time[-1]
+    start = stop - STANDBY_WINDOW
+    middle = start + STANDBY_WINDOW / 2
+    if start - STANDBY_QUIET < time[0]:
+        raise FigureError(f"the run ends at {stop * 1e9:.1f} ns, before a quiet stretch and its window")
+
+    points = int(np.sum(time >= start))
+    if points < STANDBY_POINTS:
+        raise FigureError(f"the standby window holds {points} points, at least {STANDBY_POINTS} needed")
+
+    clock = vector(vectors, "clk")[time >= start - STANDBY_QUIET]
+    if np.max(np.abs(clock)) > 0.1 * vdd:
+        raise FigureError("the clock is not held low through the quiet stretch and the standby window")
+
+    voltage = at(time, vector(vectors, "vdd"), stop)
+
+    def currents(first, last):
+        parts = energies(vectors, first, last)
+        scale = 1e6 / ((last - first) * voltage)
+        return parts["total"] * scale, (parts["precharge"] + parts["array"]) * scale
+
+    macro, array = currents(start, stop)
+    early, late = currents(start, middle), currents(middle, stop)
+    return {"array_ua": array, "macro_ua": macro, "array_drift_ua": late[1] - early[1],
+            "macro_drift_ua": late[0] - early[0], "window_points": points}
+
+
 def figures(bench, vectors, vdd):
     edges = clock_edges(vectors, vdd)
     found = {"undecided": undecided(vectors, vdd, capture(edges, 1))}
@@ -278,12 +315,7 @@ def figures(bench, vectors, vdd):
         parts = energies(vectors, capture(edges, 1), capture(edges, 1 + cycles))
         found["power_mw"] = parts["total"] / (cycles * PERIOD) * 1e3
     if bench == "leakage":
-        time = vector(vectors, "time")
-        stop = time[-1]
-        parts = energies(vectors, stop - 2e-9, stop)
-        voltage = at(time, vector(vectors, "vdd"), stop)
-        found["array_ua"] = (parts["precharge"] + parts["array"]) / 2e-9 / voltage * 1e6
-        found["macro_ua"] = parts["total"] / 2e-9 / voltage * 1e6
+        found.update(standby_figures(vectors, vdd))
     return found
 
 

@@ -288,3 +288,83 @@ def test_capture_counts_accesses_from_the_first_edge():
     assert figures.capture(edges, 3) == 25e-9
     with pytest.raises(figures.FigureError):
         figures.capture(edges, 4)
+
+
+def standby_time(stop=10e-6, step=100e-9):
+    """Fine points over the five clock edges of the leakage run, then one every step up to stop."""
+    quiet = np.arange(stop, 99e-9, -step)[::-1]
+    return np.concatenate((np.arange(0, 60e-9, 10 * STEP), quiet))
+
+
+def stopped_clock(time):
+    return np.where(time < edge(5), clock(time), 0.0)
+
+
+def standby_run(tmp_path, time, macro_ua, array_ua, clk=None, extra=None, without=None):
+    """A leakage run that draws 100 uA while the clock runs and the given standby currents after it,
+    with a third of the array figure on the precharge strap."""
+    busy = time < edge(5)
+    total = np.where(busy, 100.0, macro_ua) * 1e-3
+    array = np.where(busy, 20.0, array_ua) * 1e-3
+    vectors = {"time": time, "clk": stopped_clock(time) if clk is None else clk,
+               **supplies(time, total, array / 3, 2 * array / 3), **(extra or {})}
+    if without:
+        vectors.pop(without)
+    return raw(tmp_path, vectors)
+
+
+def test_standby_figures_of_known_currents(tmp_path):
+    found = figures.standby_figures(standby_run(tmp_path, standby_time(), 1.5, 0.6), VDD)
+    assert found["macro_ua"] == pytest.approx(1.5, rel=0.01)
+    assert found["array_ua"] == pytest.approx(0.6, rel=0.01)
+    assert found["macro_drift_ua"] == pytest.approx(0, abs=1e-6)
+    assert found["array_drift_ua"] == pytest.approx(0, abs=1e-6)
+    assert found["window_points"] in (50, 51)
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 1.2), (1.2, 1.0)])
+def test_standby_drift_is_the_later_half_less_the_earlier(tmp_path, early, late):
+    time = standby_time()
+    macro = np.where(time < 7.45e-6, early, late)
+    found = figures.standby_figures(standby_run(tmp_path, time, macro, macro / 4), VDD)
+    assert found["macro_drift_ua"] == pytest.approx(late - early, abs=0.01)
+    assert found["array_drift_ua"] == pytest.approx((late - early) / 4, abs=0.0025)
+    assert found["macro_ua"] == pytest.approx((early + late) / 2, abs=0.01)
+
+
+def test_leakage_figures_print_the_locked_name(tmp_path, capsys):
+    time = standby_time()
+    standby_run(tmp_path, time, 1.5, 0.6, extra=storage(time))
+    assert figures.main(["leakage", "--raw", str(tmp_path / "result.raw"), "--vdd", str(VDD)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["array_ua"]) == pytest.approx(0.6, rel=0.01)
+    assert float(printed["macro_ua"]) == pytest.approx(1.5, rel=0.01)
+    assert {"array_drift_ua", "macro_drift_ua", "window_points"} <= set(printed)
+
+
+def test_standby_window_needs_points(tmp_path):
+    vectors = standby_run(tmp_path, standby_time(step=500e-9), 1.5, 0.6)
+    with pytest.raises(figures.FigureError, match="points"):
+        figures.standby_figures(vectors, VDD)
+
+
+@pytest.mark.parametrize("pulse", [8e-6, 1e-6])
+def test_standby_fails_on_a_running_clock(tmp_path, pulse):
+    time = standby_time()
+    clk = stopped_clock(time)
+    clk[(time >= pulse) & (time < pulse + 150e-9)] = VDD
+    with pytest.raises(figures.FigureError, match="clock"):
+        figures.standby_figures(standby_run(tmp_path, time, 1.5, 0.6, clk=clk), VDD)
+
+
+@pytest.mark.parametrize("name", ["clk", "i(vdd)", figures.ARRAY_STRAP])
+def test_standby_fails_without_a_vector(tmp_path, name):
+    vectors = standby_run(tmp_path, standby_time(), 1.5, 0.6, without=name)
+    with pytest.raises(figures.FigureError, match="missing"):
+        figures.standby_figures(vectors, VDD)
+
+
+def test_standby_fails_on_a_run_too_short_to_settle(tmp_path):
+    vectors = standby_run(tmp_path, standby_time(stop=8e-6), 1.5, 0.6)
+    with pytest.raises(figures.FigureError, match="ends at"):
+        figures.standby_figures(vectors, VDD)
