@@ -11,7 +11,7 @@ T {latch on EN, open while CLK is low, so EN cannot change while GCLK is high} -
 T {keeper clocked at minimum size, as in the registers} 560 280 0 0 0.2 0.2 {}
 T {GCLK = CLK and latched EN, a NOR of CLKB and the latch's inverted output} 960 -480 0 0 0.2 0.2 {}
 T {CLKB on the p next to GCLK, so the stack's middle node is charged before the edge} 960 -450 0 0 0.2 0.2 {}
-T {p at 3u in two fingers for about 30 fF of register phases and delay chain} 960 -420 0 0 0.2 0.2 {}
+T {p at 2.4u in two fingers for about 25 fF of register phases and delay chain} 960 -420 0 0 0.2 0.2 {}
 T {GCLKB inverter for the registers' other phase} 1360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -69,16 +69,16 @@ C {lab_pin.sym} 620 130 0 1 {name=l29 lab=keep_n}
 C {lab_pin.sym} 580 160 0 0 {name=l30 lab=CLK}
 C {lab_pin.sym} 620 190 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 160 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MPE l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MPE l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.57p ps=7.36u pd=3.76u}
+as=0.816p ad=0.456p ps=6.16u pd=3.16u}
 C {lab_pin.sym} 1020 -390 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 980 -360 0 0 {name=l34 lab=latch_b}
 C {lab_pin.sym} 1020 -330 0 1 {name=l35 lab=stack}
 C {lab_pin.sym} 1020 -360 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=0.13u w=3.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.57p ps=7.36u pd=3.76u}
+as=0.816p ad=0.456p ps=6.16u pd=3.16u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=stack}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=CLKB}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=GCLK}
@@ -97,16 +97,16 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l45 lab=GCLK}
 C {lab_pin.sym} 1140 0 0 0 {name=l46 lab=CLKB}
 C {lab_pin.sym} 1180 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1180 0 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -200 0 0 {name=MPB l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1420 -230 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 -200 0 0 {name=l50 lab=GCLK}
 C {lab_pin.sym} 1420 -170 0 1 {name=l51 lab=GCLKB}
 C {lab_pin.sym} 1420 -200 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 1420 -30 0 1 {name=l53 lab=GCLKB}
 C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=GCLK}
 C {lab_pin.sym} 1420 30 0 1 {name=l55 lab=VSS}

@@ -11,8 +11,8 @@ T {clock phases CLK and CLKB come from outside, shared by every register of one 
 T {master, open while CLK is low} 360 -480 0 0 0.2 0.2 {}
 T {slave, open while CLK is high} 960 -480 0 0 0.2 0.2 {}
 T {keepers are clocked inverters at minimum size, so no gate fights them on a transfer} 760 280 0 0 0.2 0.2 {}
-T {master inverter and slave gate widened for clock to Q} 560 -450 0 0 0.2 0.2 {}
-T {output inverters for about 8 fF of decoder gates} 1560 -480 0 0 0.2 0.2 {}
+T {slave gate at 0.3u, so each register puts 0.9u of gate on each clock phase} 560 -450 0 0 0.2 0.2 {}
+T {output inverters for two predecoder inputs, about 4 fF} 1560 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=MPT1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -27,16 +27,16 @@ C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=D}
 C {lab_pin.sym} 380 0 0 0 {name=l22 lab=CLKB}
 C {lab_pin.sym} 420 30 0 1 {name=l23 lab=master}
 C {lab_pin.sym} 420 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPM1 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPM1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.306p ad=0.306p ps=2.48u pd=2.48u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 620 -230 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=master}
 C {lab_pin.sym} 620 -170 0 1 {name=l27 lab=master_b}
 C {lab_pin.sym} 620 -200 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNM1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNM1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
 C {lab_pin.sym} 620 -30 0 1 {name=l29 lab=master_b}
 C {lab_pin.sym} 580 0 0 0 {name=l30 lab=master}
 C {lab_pin.sym} 620 30 0 1 {name=l31 lab=VSS}
@@ -69,16 +69,16 @@ C {lab_pin.sym} 820 130 0 1 {name=l45 lab=master_keep_n}
 C {lab_pin.sym} 780 160 0 0 {name=l46 lab=CLK}
 C {lab_pin.sym} 820 190 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 160 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPT3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l49 lab=master_b}
 C {lab_pin.sym} 980 -200 0 0 {name=l50 lab=CLKB}
 C {lab_pin.sym} 1020 -170 0 1 {name=l51 lab=slave_b}
 C {lab_pin.sym} 1020 -200 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNT3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNT3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 1020 -30 0 1 {name=l53 lab=master_b}
 C {lab_pin.sym} 980 0 0 0 {name=l54 lab=CLK}
 C {lab_pin.sym} 1020 30 0 1 {name=l55 lab=slave_b}
@@ -125,16 +125,16 @@ C {lab_pin.sym} 1420 130 0 1 {name=l77 lab=slave_keep_n}
 C {lab_pin.sym} 1380 160 0 0 {name=l78 lab=CLKB}
 C {lab_pin.sym} 1420 190 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1420 160 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MPQ l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MPQ l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 1620 -230 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l82 lab=slave_b}
 C {lab_pin.sym} 1620 -170 0 1 {name=l83 lab=Q}
 C {lab_pin.sym} 1620 -200 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNQ l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 1620 -30 0 1 {name=l85 lab=Q}
 C {lab_pin.sym} 1580 0 0 0 {name=l86 lab=slave_b}
 C {lab_pin.sym} 1620 30 0 1 {name=l87 lab=VSS}

@@ -35,6 +35,25 @@ def background(name, core="xdut.xcore"):
     return "\n".join(lines) + "\n"
 
 
+# registers of spice/registers.spice, each started with Q low
+REGISTERS = ("xrce", "xra0", "xra1", "xra2", "xra3", "xra4", "xra5", "xra6", "xra7", "xrwe", "xrd", "xrlp")
+
+
+def registers_start(block="xdut.xregisters"):
+    """Initial conditions that start every register with Q low and the clock gate closed.
+
+    Under uic every node starts at VSS, and a slave latch left between the rails resolved so slowly at
+    sf_1p08V_m40C in one mismatch sample that ngspice stopped with a time step too small.
+    """
+    lines = ["* registers start with Q low and the clock gate closed; typed out by scripts/bench_include.py"]
+    for register in REGISTERS:
+        terms = [f"v({block}.{register}.{node})={{{level}*vdd}}"
+                 for node, level in (("master", 0), ("master_b", 1), ("slave", 0), ("slave_b", 1))]
+        lines.append(".ic " + " ".join(terms))
+    lines.append(f".ic v({block}.xgate.latch)={{0*vdd}} v({block}.xgate.latch_b)={{1*vdd}}")
+    return "\n".join(lines) + "\n"
+
+
 def saves():
     names = ["clk", "q", "check", "expect", "vdd", "i(vdd)"]
     names += [f"@r.xdut.xstrap{group}.r1[i]" for group in STRAPS]
@@ -57,3 +76,4 @@ if __name__ == "__main__":
     # the core's own bench holds the core alone as xcore
     (folder / "background_core_checker.spice").write_text(background("checker", "xcore"))
     (folder / "saves.spice").write_text(saves())
+    (folder / "registers_start.spice").write_text(registers_start())

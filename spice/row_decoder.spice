@@ -25,10 +25,10 @@ xs7 S6 S7 VDDCHAIN VSS delay_inv
 xs8 S7 S8 VDDCHAIN VSS delay_inv
 xs9 S8 S9 VDDCHAIN VSS delay_inv
 
-* precharge off from the clock edge to 9d
-xact CLK S9 ACTB VDDCHAIN VSS nand2
-xprb ACTB PRB VDDCHAIN VSS inv_drive
-xpr PRB PR VDDCHAIN VSS inv_drive
+* Precharge is off from the clock edge to 9d. PR is the gate's own output and drives the PRB buffer,
+* so the heavy PRB line's slow edge feeds no further stage.
+xact CLK S9 PR VDDCHAIN VSS nand2_drive
+xprb PR PRB VDDCHAIN VSS inv_drive
 
 * write enable over the word-line window
 xwde WLENB WERB WDE VDDCHAIN VSS nor2

@@ -33,3 +33,19 @@ def test_rows_background_puts_opposite_data_in_rows_6_and_7():
     text = bench_include.background("rows")
     assert "v(xdut.xcore.xr6c5_q)={0*vdd}" in text
     assert "v(xdut.xcore.xr7c5_q)={1*vdd}" in text
+
+
+def test_registers_start_names_every_register_of_the_netlist():
+    netlist = (ROOT / "spice/registers.spice").read_text().split("\n")
+    registers = [line.split()[0] for line in netlist if line.startswith("x") and line.split()[-1] == "dff"]
+    assert sorted(registers) == sorted(bench_include.REGISTERS)
+    text = bench_include.registers_start()
+    terms = [term for line in text.split("\n") if line.startswith(".ic") for term in line.split()[1:]]
+    assert len(terms) == 4 * len(registers) + 2 and len(set(terms)) == len(terms)
+
+
+def test_registers_start_with_q_low():
+    text = bench_include.registers_start()
+    assert "v(xdut.xregisters.xra0.slave)={0*vdd}" in text
+    assert "v(xdut.xregisters.xra0.slave_b)={1*vdd}" in text
+    assert "v(xdut.xregisters.xgate.latch)={0*vdd}" in text

@@ -3,6 +3,7 @@
 .include spice/sram256x1.spice
 .include benches/include/tester.spice
 .include build/bench/saves.spice
+.include build/bench/registers_start.spice
 
 * supplies, the tester's own so that vdd feeds the macro alone
 vdd vdd 0 {vdd}

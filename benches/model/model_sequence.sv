@@ -1,16 +1,16 @@
 `timescale 1ns / 1ps
 
 module model_sequence #(
-    parameter real access_ns = 1.559,
+    parameter real access_ns = 1.680,
     parameter real vdd = 1.2,
-    parameter real read_fj = 714.4,
-    parameter real write_fj = 758.0,
-    parameter real nop_fj = 446.0,
-    parameter real toggle_fj = 0.495,
-    parameter real line_ff = 15.54,
-    parameter real pulse_drop_v = 1.226,
-    parameter real selected_drop_v = 0.842,
-    parameter real opposite_drop_v = 0.105
+    parameter real read_fj = 659.5,
+    parameter real write_fj = 686.4,
+    parameter real nop_fj = 50.0,
+    parameter real toggle_fj = 0.162,
+    parameter real line_ff = 15.85,
+    parameter real pulse_drop_v = 1.224,
+    parameter real selected_drop_v = 0.878,
+    parameter real opposite_drop_v = 0.104
 );
 
     `include "sequence_steps.svh"
