@@ -87,8 +87,13 @@ Operation
 CE, WE, A, D and LPTEST are captured by edge-triggered registers at the rising edge of CLK. The
 access then runs from that edge. A read (CE 1, WE 0) drives Q to the stored bit after the access
 time, and Q holds it until the next read. A write (CE 1, WE 1) stores D, and Q keeps the last read
-value. A no-operation cycle (CE 0) opens no word line, precharges every column and leaves Q as it
-was.
+value.
+
+CE is captured at every rising edge. A clock gate passes the edge to the other eleven registers, the
+delay chain and the row decoder only when CE is high, so a no-operation cycle (CE 0) moves only the
+clock buffers, the CE register and the gate. It opens no word line, keeps every column precharged
+and leaves Q as it was. A macro that idles with its clock running therefore draws little more than
+its leakage.
 
 Each access opens its word line for a window timed by an inverter delay chain, fires the sense
 amplifier on a read, and then precharges the bit lines until the next rising edge. In functional
@@ -98,9 +103,12 @@ Timing
 ------
 
 Setup and hold are the launch times at which the transistor benches apply every input, and with
-which rw_pattern read and wrote without error at all five corners. The input register alone needs
-less (0.068 ns setup and 0.044 ns hold at ss_1p08V_m40C, from the design runs of
-benches/dff_timing.sp on its schematic that the README lists under Block figures).
+which rw_pattern read and wrote without error at all five corners. The input registers need less.
+Their worst case over the five corners is 0.141 ns setup and 0.160 ns hold at A0, and 0.137 ns
+setup and 0.042 ns hold at CE, all at ss_1p08V_m40C, from the design runs of benches/dff_timing.sp
+on the schematic that the README lists under Block figures. The eleven registers behind the clock
+gate take their inputs through delay cells that match the gate's insertion delay, so that their
+hold stays inside 0.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +123,7 @@ benches/dff_timing.sp on its schematic that the README lists under Block figures
      - 0.2 ns minimum
      - rw_pattern, every corner
    * - Access time, CLK rising to Q at 50%
-     - 1.03 ns minimum, 2.59 ns maximum
+     - 1.11 ns minimum, 2.80 ns maximum
      - access, five corners and the crossings below
    * - Clock period
      - 10 ns minimum
@@ -130,24 +138,24 @@ benches/dff_timing.sp on its schematic that the README lists under Block figures
    * - Corner
      - Access time
    * - tt_1p20V_25C
-     - 1.56 ns
+     - 1.68 ns
    * - ss_1p08V_m40C
-     - 2.12 ns
+     - 2.34 ns
    * - ff_1p32V_105C
-     - 1.35 ns
+     - 1.44 ns
    * - sf_1p08V_m40C
-     - 1.71 ns
+     - 1.85 ns
    * - fs_1p08V_105C
-     - 2.18 ns
-   * - ss devices, 1.08 V, 105 C (crossing)
-     - 2.59 ns
+     - 2.35 ns
+   * - ss devices, 1.08 V, 105 C (crossing, and the row access_time_hot)
+     - 2.80 ns
    * - ff devices, 1.32 V, -40 C (crossing)
-     - 1.03 ns
+     - 1.11 ns
 
-The five corners come from the CI run. The two crossings come from access runs of
-signoff/crossings.toml at commit 3751554, outside CI, with the extracted core, as the README's
-section Crossings records. The slowest access is at slow devices, low supply and high temperature,
-which is not one of the sign-off corners.
+The five corners come from the CI run. The two crossings come from the access runs of `make
+crossings` (benches/crossings.toml), outside CI, with the extracted core, as the README's section
+Crossings records. The slowest access is at slow devices, low supply and high temperature, which CI
+runs as the project's row access_time_hot.
 
 .. image:: access_time.png
    :alt: access time at the five sign-off corners against the 4 ns limit
@@ -157,8 +165,9 @@ Energy and power
 
 The energy of an operation is the charge drawn from VDD times VDD, from the rising edge that starts
 the operation to the next one. It is measured over the March element up(r0,w1) across a whole row
-and the first access of the next row, 33 operations in each mode, by the energy bench at
-tt_1p20V_25C.
+and the first access of the next row, 33 operations in each mode, and over three no-operation
+cycles, by the energy bench at tt_1p20V_25C. Each periphery group has its own supply strap, so the
+bench also gives the energy of each group.
 
 .. list-table::
    :header-rows: 1
@@ -166,15 +175,35 @@ tt_1p20V_25C.
    * - Energy per operation, up(r0,w1) across a row
      - Functional mode
      - Test mode
+     - No-operation cycle
    * - Whole macro
-     - 1116 fJ
-     - 743 fJ (66.6%)
+     - 1063 fJ
+     - 688 fJ (64.7%)
+     - 20.1 fJ
    * - Precharge row
-     - 380 fJ
-     - 108 fJ
-   * - Periphery (everything outside the core)
-     - 733 fJ
-     - 632 fJ
+     - 382 fJ
+     - 110 fJ
+     - 0.3 fJ
+   * - Clock buffers, clock gate and registers
+     - 159 fJ
+     - 161 fJ
+     - 18.0 fJ
+   * - Delay chain with the PR and PRB drivers
+     - 290 fJ
+     - 190 fJ
+     - 0.1 fJ
+   * - Row decoder and word-line drivers
+     - 126 fJ
+     - 122 fJ
+     - 0.2 fJ
+   * - Column decoder and multiplexer
+     - 22 fJ
+     - 22 fJ
+     - 0.2 fJ
+   * - Sense amplifier, data lines and write driver
+     - 82 fJ
+     - 80 fJ
+     - 0.1 fJ
 
 .. image:: energy.png
    :alt: energy per operation in functional and test mode
@@ -189,14 +218,14 @@ tt_1p20V_25C parameters, in the record of `make march-model` given in the README
      - Functional mode
      - Test mode
    * - Energy per read
-     - 1103 fJ
-     - 798 fJ
+     - 1051 fJ
+     - 744 fJ
    * - Energy per write
-     - 1153 fJ
-     - 865 fJ
+     - 1084 fJ
+     - 794 fJ
    * - Energy per operation
-     - 1128 fJ
-     - 831 fJ (73.7%)
+     - 1067 fJ
+     - 769 fJ (72.1%)
 
 The whole-array record shares less than the row element above, because its w0 and r0 elements
 open each word line once per word.
@@ -209,11 +238,27 @@ open each word line once per word.
      - Corner
      - Source
    * - Power at 100 MHz, alternating read and write over varied addresses
-     - 0.122 mW
+     - 0.117 mW
      - tt_1p20V_25C
      - power
-   * - Standby leakage of the array and precharge row
-     - 0.739 uA
+   * - Power at 100 MHz with CE low, clock running
+     - 2.0 uW
+     - tt_1p20V_25C
+     - energy, no-operation cycles
+   * - Standby current of the whole macro, clock stopped low
+     - 0.0133 uA
+     - tt_1p20V_25C
+     - leakage
+   * - Standby current of the array and precharge row
+     - 0.0067 uA
+     - tt_1p20V_25C
+     - leakage
+   * - Standby current of the whole macro, clock stopped low
+     - 1.647 uA
+     - ff_1p32V_105C
+     - leakage
+   * - Standby current of the array and precharge row
+     - 0.732 uA
      - ff_1p32V_105C
      - leakage
 

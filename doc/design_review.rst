@@ -163,7 +163,8 @@ built. Figures come from the runs named in each row.
        the crossings reach 1.03 ns at ff devices, 1.32 V and -40 C and 2.59 ns at ss devices, 1.08 V
        and 105 C.
      - Minor
-     - The flow constrains Q with 1.03 ns and 2.59 ns.
+     - The flow constrains Q with the crossings' extremes, 1.11 ns and 2.80 ns since the periphery
+       energy cuts.
      - The flow rows at both corners; access at the crossings, run outside CI at commit 3751554.
    * - R17
      - One word-line pulse takes a floating line from VDD to VSS at every corner, so a model that
@@ -173,3 +174,42 @@ built. Figures come from the runs named in each row.
        prints a floating line's level after one, two and three pulses.
      - The model bench at every corner.
 
+
+Review of the plan beyond the specification
+--------------------------------------------
+
+The plan for wider margins, a drawn periphery and new views was reviewed in five cases, B1 to B5.
+B1 and B4 concern the drawn periphery and are not yet built. The rows below name the runs that cover
+the three cases built so far, recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B2
+     - The clock gate cannot move the energy ratio, since March C- has no no-operation cycle, and
+       the first budgets of the periphery groups lay below the loads fixed by the netlists.
+     - Serious
+     - The gate serves idle power only, with 150 fJ allowed for a no-operation cycle. Each group
+       has its own supply strap, and the cuts are ranked by energy saved per picosecond of access.
+     - energy at tt_1p20V_25C, which prints each group's energy in both modes and over
+       no-operation cycles; the project's row idle_energy; energy_ratio_stretch, pending with its
+       best figure.
+   * - B3
+     - The slowest access, at ss devices, 1.08 V and 105 C, lay outside CI, so the periphery's
+       access budget was smaller than the sign-off corners showed.
+     - Serious
+     - That crossing has a row of the project's own, access_time_hot, at most 3.0 ns, on the access
+       bench at ss_1p08V_m40C raised to 105 C.
+     - access_time_hot in CI, whose run prints temperature_c.
+   * - B5
+     - CI's CPU time was not reduced, and new work only adds to it.
+     - Serious
+     - No change may raise CI's CPU minutes by more than 10%, and the README keeps the CPU minutes of
+       every bench from each clean-clone CI run.
+     - The README's table of CPU minutes.

@@ -160,3 +160,40 @@ The first planted slip dropped the row comparison from the BIST's LPTEST look-ah
 address order the step from the last word of a row to the first of the next is fifteen columns, so
 the column test alone already kept LPTEST low, and the bench gave no failure. The slip that is
 planted takes the step between whole addresses instead, which is one at each row change.
+
+Hold time grown by the clock gate
+---------------------------------
+
+With the eleven access registers on the gated clock, GCLK reached them 0.21 ns after CLK at
+ss_1p08V_m40C, and the hold time at the A0 pin grew to 0.33 ns, against the 0.2 ns at which the
+benches and the datasheet launch every input (benches/dff_timing.sp, signoff sim at
+ss_1p08V_m40C). Each gated register's input now passes an input_delay cell, a 0.15/0.35 um
+inverter and a small one, which gives 0.14 ns setup and 0.16 ns hold at ss_1p08V_m40C and 0.07 ns
+of each at tt_1p20V_25C. The delay cells draw about 12 fJ an operation in the energy bench's short
+design sequence, in both modes.
+
+Read window closed by SAE
+-------------------------
+
+A read window that closed as soon as SAE fired (a third input of the window gate taken from SAEB)
+was meant to stop DL falling once the split was sensed. The extra gate on SAEB delayed SAE by about
+0.1 ns, so the access grew from 1.68 ns to 1.78 ns at tt_1p20V_25C and from 2.80 ns to 2.96 ns at
+ss devices, 1.08 V and 105 C, and the test-mode energy of a short design sequence of the energy
+bench rose by 4.5 fJ rather than falling. The window stays at 2d to 7d, and read_swing stays
+pending.
+
+Clock gate checks of dff_timing undecided at ss
+-----------------------------------------------
+
+The first CE searches of benches/dff_timing.sp checked that GCLK was back below 10% of VDD 0.36 ns
+after the clock fell. At ss_1p08V_m40C GCLK was still at 0.42 V there, so every step of the search
+failed and the bench printed no CE setup or hold. The run now ends 1.4 ns after the clock falls.
+
+Standby figure read from a running clock
+----------------------------------------
+
+The leakage bench averaged the supply current over the last 2 ns of a no-operation cycle with the
+clock still running. At tt_1p20V_25C the precharge row had not settled there and the trapezoidal
+rule's ringing swung the supply current by 11 uA from point to point, so macro_ua read -0.611 uA.
+The bench now stops the clock, integrates with gear and averages the last 5 us of a 10 us run, and
+the figures print each current's drift between the two halves of that window.

@@ -20,10 +20,10 @@ set macro_pins [get_ports {ce we address[*] d lptest}]
 set_output_delay {*}$outside -max 0.3 $macro_pins
 set_output_delay {*}$outside -min -0.2 $macro_pins
 
-# macro Q: access time 1.03 ns at ff devices, 1.32 V and -40 C to 2.59 ns at ss devices, 1.08 V
+# macro Q: access time 1.11 ns at ff devices, 1.32 V and -40 C to 2.80 ns at ss devices, 1.08 V
 # and 105 C, both crossings of the supply and temperature ranges rather than sign-off corners
-set_input_delay {*}$outside -max 2.59 [get_ports q]
-set_input_delay {*}$outside -min 1.03 [get_ports q]
+set_input_delay {*}$outside -max 2.80 [get_ports q]
+set_input_delay {*}$outside -min 1.11 [get_ports q]
 
 # SoC registers on the same clock. A fifth of the period is left for their clock to Q and
 # wiring, and no delay is credited to hold, as a register may sit right at the port. reset_n

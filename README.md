@@ -16,8 +16,8 @@ macro's datasheet.
  CLK CE WE D LPTEST A[7:0]
   |  |  |  |   |      |
  +v--v--v--v---v------v-------+  AR[7:4]  +--------------------------------------+
- | twelve input registers,    +---------->| row_decoder: 2:4 predecoders, 16     |
- | rising edge of CLK         |           | word-line drivers, delay chain for   |
+ | CE register, clock gate,   +---------->| row_decoder: 2:4 predecoders, 16     |
+ | eleven registers on GCLK   |   GCLK    | word-line drivers, delay chain for   |
  | LPR = LPTEST and CE        |           | PR/PRB, WL window, SAE, WDE          |
  +----+-------------+---------+           +------------------+-------------------+
       | AR[3:0]     | DR, WER, LPR                           | WL[15:0], PR, PRB
@@ -93,6 +93,60 @@ The benches launch each access 1.0 ns after the previous edge, or at 0.3 ns befo
 setup time used by the benches) or 0.2 ns after the previous edge (the hold time), as the sequence
 in tests/cases says. Those are the setup and hold times that the datasheet will state.
 
+## Periphery energy
+
+Each periphery group takes its supply through a 1 ohm strap of its own in spice/sram256x1.spice,
+beside the straps of the precharge row and the array. The energy bench prints every group's energy
+an operation in both modes, and over three no-operation cycles (CE low, clock running) that follow a
+first one left out for the last access to settle. scripts/figures.py fails the run when more than 1%
+of the supply charge passes no strap. The table gives the design run of the energy bench at
+tt_1p20V_25C with the extracted core, on the circuit of the committed periphery.
+
+| Group | Blocks on its strap | Functional | Test | No-operation |
+|---|---|---|---|---|
+| clock | clock buffers, CE register, clock gate, input delays, eleven registers, LPR gate | 159.1 fJ | 160.6 fJ | 18.0 fJ |
+| chain | delay chain, PR and PRB drivers, SAE and WDE gates | 290.2 fJ | 189.8 fJ | 0.1 fJ |
+| row | window gate, predecoders, word-line drivers | 125.8 fJ | 122.3 fJ | 0.2 fJ |
+| column | column decoder and mux pairs | 22.3 fJ | 22.4 fJ | 0.2 fJ |
+| data | data-line precharge, sense amplifier, Q latch, write driver | 81.6 fJ | 80.0 fJ | 0.1 fJ |
+| precharge row | | 381.5 fJ | 110.4 fJ | 0.3 fJ |
+| whole macro | | 1063.4 fJ | 688.3 fJ (64.7%) | 20.1 fJ |
+
+The chain draws 100 fJ more in functional mode, because there PRB drives the PCHB lines of all
+sixteen columns through the precharge row's transmission gates, against three in test mode. Of the
+rest, the PR and PRB lines take about 130 fJ an operation, set by the core's 23 fF and 15 fF of
+extracted wiring and the gates along them.
+
+### Cuts
+
+The cuts were made one step at a time and each was run with the energy bench at tt_1p20V_25C and the
+access bench at tt_1p20V_25C and at ss_1p08V_m40C raised to 105 C, with the extracted core. Steps 3
+and 4 were judged on a short design sequence of the same bench, eight operations in each mode, and
+were undone. The rank is the test-mode energy saved per picosecond of access spent at tt_1p20V_25C.
+
+| Step | Change | Functional | Test | Ratio | Access, tt | Access, ss at 105 C | Rank |
+|---|---|---|---|---|---|---|---|
+| 0 | the periphery of commit d4496b2, with the group straps | 1115.9 fJ | 743.3 fJ | 66.6% | 1.561 ns | 2.590 ns | |
+| 1 | clock gate on CE, one pair of phases for the registers, WLEN into the four PB lines (commit 29cd01d) | 1084.6 fJ | 713.0 fJ | 65.7% | 1.677 ns | 2.793 ns | second, 0.26 fJ/ps |
+| 2 | registers and clock gate sized to their loads, PR taken from the precharge gate's own output | 1051.8 fJ | 677.6 fJ | 64.4% | 1.681 ns | 2.802 ns | first, 8.9 fJ/ps |
+| 3 | read window closed by SAEB | | 4.5 fJ more | | 1.777 ns | 2.958 ns | none, undone |
+| 4 | PB drivers at 1.2/0.3 um and sense tail at 2.0 um | | 2.1 fJ less | | 1.679 ns | 2.799 ns | undone, 0.3% of test-mode energy |
+| 5 | input delays, which restore the hold time (doc/failures.rst) | 1063.4 fJ | 688.3 fJ | 64.7% | | | costs 11 fJ |
+
+Most of step 1's access time went into the extra predecode stage of the window and the clock gate's
+insertion delay. Step 2 cut the clock group by 30 fJ and the PR and PRB drivers by 13 fJ in the
+short design sequence.
+
+energy_ratio_stretch stays pending at 64.7%. For 60% the periphery that both modes share would have
+to fall by another 116 fJ an operation, while the clock group (161 fJ in test mode) and the PR and
+PRB lines are near the floors that their loads set.
+
+### No-operation cycle and idle power
+
+A no-operation cycle moves the clock buffers, the CE register and the clock gate's latch, and
+nothing else. The project's row idle_energy holds it to at most 150 fJ at tt_1p20V_25C. At 20.1 fJ a
+cycle (the run above), a macro idling at 100 MHz with CE low draws 2.0 uW.
+
 ## The drawn core
 
 layout/sram_core.tcl draws the bit cell, the tie strap and the precharge column once each and
@@ -156,6 +210,42 @@ fs_1p08V_105C (signoff sim, test_pause) gave the same. The clock may therefore s
 least 20 us in test mode, which is the maximum test-mode clock period that the datasheet will state.
 The project's own row test_mode_pause holds this.
 
+## Standby current
+
+The leakage bench writes four cells over the checker background, runs one no-operation cycle and
+then holds the clock low from 50 ns to the end of a 10 us run. The figures are mean supply currents
+over the last 5 us, a window that opens 4.9 us after the clock stopped and holds about 50 time
+points. A run whose window holds fewer than 40 points, whose clock is not low from 4.9 us before the window
+onwards, or which lacks a supply or strap vector gives no figures.
+
+| Figure | Meaning |
+|---|---|
+| array_ua | Current of the precharge row and the cell array, through xstrappre and xstraparray; standby_leakage reads it |
+| macro_ua | Current of the whole macro, all of VDD |
+| array_drift_ua, macro_drift_ua | Mean over the window's second half less the mean over its first half |
+| window_points | Time points in the window |
+
+Design runs of the bench with signoff sim, on the extracted core and the periphery committed with
+this table, gave the figures below. The whole macro's standby current is about twice the array's,
+the rest being the periphery's leakage with the clock held low.
+
+| Figure | tt_1p20V_25C | ff_1p32V_105C |
+|---|---|---|
+| array_ua | 0.00670 uA | 0.7324 uA |
+| macro_ua | 0.01330 uA | 1.6467 uA |
+| array_drift_ua | -0.000014 uA | below 0.000001 uA |
+| macro_drift_ua | -0.000025 uA | below 0.000001 uA |
+| window_points | 51 | 51 |
+
+The earlier bench averaged 2 ns of a running clock, 2.9 ns after a falling edge. Design runs of it at
+commit d4496b2 gave array_ua of 0.0123 uA at tt_1p20V_25C and 0.7390 uA at ff_1p32V_105C, and
+macro_ua of -0.611 uA and 1.510 uA. Its macro_ua was set by the trapezoidal rule's ringing, which
+swung the supply current by 11 uA from point to point, and at tt_1p20V_25C the precharge row had not
+yet settled, which put array_ua 84% above its standby value. At ff_1p32V_105C array_ua moved by 0.9%.
+
+The bench took 5098 Newton iterations at ff_1p32V_105C in the run above, against 5396 for the earlier
+bench at the same corner on its own periphery, and 4877 at tt_1p20V_25C.
+
 ## Timed model
 
 rtl/sram256x1_model.sv is a real-number, timed model with the macro's pins. It registers the inputs
@@ -208,14 +298,14 @@ is the larger because its restores are fewer and larger.
 
 `make march-model` runs the BIST (rtl/mbist.sv) on the whole array in each mode against the model
 with its tt_1p20V_25C defaults, 2,560 accesses a mode, from an array of zeros. The record below is
-from a run at commit 10d0a8e.
+from a run on the defaults characterised from the committed periphery.
 
 | Mode | Read errors | LPTEST violations | Floating-line violations | Timing violations | Reads | Writes | No-ops | Energy per operation | Per read | Per write |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Functional | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 1127.7 fJ | 1103.1 fJ | 1153.3 fJ |
-| Test | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 831.3 fJ | 798.0 fJ | 865.2 fJ |
+| Functional | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 1066.5 fJ | 1050.8 fJ | 1083.8 fJ |
+| Test | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 768.8 fJ | 744.4 fJ | 794.4 fJ |
 
-Test mode draws 73.7% of the functional energy over the whole March C-, against 66.6% on the
+Test mode draws 72.1% of the functional energy over the whole March C-, against 64.7% on the
 transistors over up(r0,w1) across a row. The w0 and r0 elements open each word line for one
 operation a word rather than two, so the fixed periphery weighs more.
 
@@ -234,7 +324,7 @@ The flow (`make flow`, flow/config.mk) takes rtl/mbist.sv through the kit's stoc
 CORNERS slow fast and the kit's Liberty, and scripts/flow_figures.py times the routed result with
 OpenSTA, one corner at a time, with the extracted wiring and a 5% derate. flow/constraint.sdc holds
 the BIST's outputs to the macro's 0.3 ns setup and 0.2 ns hold, and its Q input to the macro's
-access time, 1.03 ns to 2.59 ns over the crossings. In the CI run the BIST has 719 cells, 95 of them
+access time, 1.11 ns to 2.80 ns over the crossings. In the CI run the BIST has 719 cells, 95 of them
 flip-flops, on a 188.4 um square die. In the flow's design runs the worst setup path at the slow
 corner ran from start to the LPTEST register, and the worst hold path at the fast corner lay between
 the two compare stages. Both corners are timed on the flow's one wiring extraction, made with the
@@ -243,34 +333,38 @@ platform's nominal rules, so the wiring is not scaled to the slow or fast corner
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges, outside CI, from signoff/crossings.toml. The block benches ran on their committed schematics.
-Leakage ran with the extracted core while the read window still closed at 6d (commit 9475188), and
-was not run again after the window went back to 7d. Access was run again on the current decoder at
-commit 3751554.
+ranges, outside CI, from benches/crossings.toml. The run recorded here was made on the committed
+periphery with the extracted core, after the cuts of the section Periphery energy. The access bench
+also ran each crossing at 105 C for the row access_time_hot, which adds nothing new except at
+ss_1p08V_105C, its own condition. That row's corner in CI, ss_1p08V_m40C raised to 105 C, gave the
+same 2.80 ns in a design run.
 
 | Bench | ss_1p08V_105C | ff_1p08V_105C | ff_1p32V_m40C | ss devices, bcs passives, 1.08 V, -40 C | ff devices, wcs passives, 1.32 V, 105 C |
 |---|---|---|---|---|---|
-| access: access time, split at SAE | 2.59 ns, 253 mV | 1.77 ns, 334 mV | 1.03 ns, 336 mV | 2.11 ns, 137 mV | 1.35 ns, 470 mV |
-| leakage: array current | 0.024 uA | 0.652 uA | 0.019 uA | 0.007 uA | 0.737 uA |
+| access: access time, split at SAE | 2.80 ns, 209 mV | 1.89 ns, 309 mV | 1.11 ns, 294 mV | 2.29 ns, 100 mV | 1.44 ns, 430 mV |
+| leakage: array current, whole macro | 0.0134 uA, 0.0287 uA | 0.646 uA, 1.426 uA | 0.0135 uA, 0.0248 uA | 0.0005 uA, 0.0008 uA | 0.732 uA, 1.647 uA |
 | snm: read SNM, minimum of 50 seeds at 1.08 V | 182.0 mV | 112.9 mV | 171.5 mV | 224.7 mV | 112.9 mV |
 | sense_offset: SAE to Q, 90 mV split | 0.445 ns | 0.272 ns | 0.176 ns | 0.451 ns | 0.190 ns |
-| dff_timing: setup, hold, clock to Q | 0.063, 0.042, 0.246 ns | 0.037, 0.026, 0.153 ns | 0.023, 0.017, 0.102 ns | 0.068, 0.044, 0.251 ns | 0.024, 0.018, 0.109 ns |
+| dff_timing: setup and hold at A0, CLK pin to AR0 | 0.132, 0.099, 0.704 ns | 0.067, 0.041, 0.422 ns | 0.042, 0.040, 0.281 ns | 0.145, 0.146, 0.696 ns | 0.044, 0.029, 0.311 ns |
+| dff_timing: setup and hold at CE | 0.134, 0.039 ns | 0.081, 0.024 ns | 0.051, 0.016 ns | 0.138, 0.042 ns | 0.056, 0.017 ns |
 | write_far: far-cell write time | 0.405 ns | 0.264 ns | 0.166 ns | 0.404 ns | 0.187 ns |
 
 Every block works at every crossing, with no read or write error. The slowest access is hot rather
-than cold, 2.59 ns at ss_1p08V_105C against 2.12 ns at ss_1p08V_m40C, well inside 4 ns. No crossing
-case was added to the configuration, since none comes near a limit.
+than cold, 2.80 ns at ss_1p08V_105C against 2.34 ns at ss_1p08V_m40C, inside the 3.0 ns of
+access_time_hot. The smallest split at SAE is 100 mV, at ss devices with bcs passives and -40 C.
 
 ## Block figures
 
 The leaf blocks were characterised on their own with the benches below, run with `signoff sim` at
-the five corners on the schematic. The sense amplifier's offset sigma comes from 60 mismatch samples
+the five corners on the schematic. benches/dff_timing.sp drives spice/registers.spice from its pins,
+so its figures include the clock buffers, the clock gate and the input delays. The sense amplifier's offset sigma comes from 60 mismatch samples
 at ss_1p08V_m40C.
 
 | Block | Figure | Budget | Worst of the five corners |
 |---|---|---|---|
-| Input register (benches/dff_timing.sp) | setup, hold | 0.3 ns, 0.2 ns | 0.068 ns, 0.044 ns at ss |
-| Input register | clock to Q | about 0.15 ns at tt | 0.155 ns at tt, 0.251 ns at ss |
+| Input registers with the clock gate and input delays (benches/dff_timing.sp) | setup, hold at A0 | 0.3 ns, 0.2 ns | 0.141 ns, 0.160 ns at ss |
+| The same | setup, hold at CE | 0.3 ns, 0.2 ns | 0.137 ns, 0.042 ns at ss |
+| The same | CLK pin to AR0 | about 0.15 ns at tt for the register alone | 0.436 ns at tt, 0.721 ns at ss |
 | Sense amplifier (benches/sense_offset.sp) | offset sigma | 15 mV | 7.6 mV at ss |
 | Sense amplifier | SAE to Q at 50%, 90 mV split | 0.5 ns | 0.450 ns at ss |
 | Sense amplifier | data-line restore after a write | 1.0 ns | 0.369 ns at fs |
@@ -339,14 +433,14 @@ kept.
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: bit cell, precharge column, input register, sense amplifier, write driver, mux pair and gates |
-| spice/ | The levels above: row_decoder, col_mux and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
+| cells/ | xschem leaf cells: bit cell, precharge column, input register, clock gate, input delay, sense amplifier, write driver, mux pair and gates |
+| spice/ | The levels above: registers, row_decoder, col_mux and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
 | layout/sram_core.tcl | Magic script that draws the core |
 | rtl/mbist.sv | March C- BIST controller |
 | rtl/sram256x1_model.sv | Timed model of the macro |
 | flow/ | Configuration and constraints of the BIST's OpenROAD flow |
-| benches/ | ngspice decks, the co-simulated tester (benches/cosim) and its pins and clock (benches/include), the model bench's decks and sequence driver (benches/model), and the BIST bench and reset test (benches/bist) |
+| benches/ | ngspice decks, the crossings configuration, the co-simulated tester (benches/cosim) and its pins and clock (benches/include), the model bench's decks and sequence driver (benches/model), and the BIST bench and reset test (benches/bist) |
 | scripts/ | Figures of the macro benches, the read SNM, the pause figures, the model bench, the flow's figures, the LU.b and wide-metal measurement, the datasheet plots, the layout picture and the generators of regular netlists |
 | tests/ | Unit tests, sequence files (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet with its plots, design review table, design failures and the layout picture |
-| signoff/ | Sign-off configurations of the macro, the core and the crossings, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro and the core, the locked limits and the pending list |
