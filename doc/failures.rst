@@ -197,3 +197,12 @@ clock still running. At tt_1p20V_25C the precharge row had not settled there and
 rule's ringing swung the supply current by 11 uA from point to point, so macro_ua read -0.611 uA.
 The bench now stops the clock, integrates with gear and averages the last 5 us of a 10 us run, and
 the figures print each current's drift between the two halves of that window.
+
+Time step too small as SAE fired, again
+---------------------------------------
+
+The clean-clone CI run of commit 4d70819 stopped march_test at tt_1p20V_25C at 376 ns, as SAE rose,
+with a time step too small, although the shunt of benches/include/solver.spice was in place. The
+same deck run to 390 ns stopped at the same point under the trapezoidal rule and ran through under
+gear integration, in 589 s against 429 s. The macro decks now integrate with gear, which the kit's
+notes also advise for SG13G2's MOS.
