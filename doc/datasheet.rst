@@ -140,13 +140,13 @@ hold stays inside 0.2 ns.
    * - tt_1p20V_25C
      - 1.68 ns
    * - ss_1p08V_m40C
-     - 2.34 ns
+     - 2.35 ns
    * - ff_1p32V_105C
      - 1.44 ns
    * - sf_1p08V_m40C
      - 1.85 ns
    * - fs_1p08V_105C
-     - 2.35 ns
+     - 2.34 ns
    * - ss devices, 1.08 V, 105 C (crossing, and the row access_time_hot)
      - 2.80 ns
    * - ff devices, 1.32 V, -40 C (crossing)
@@ -177,32 +177,32 @@ bench also gives the energy of each group.
      - Test mode
      - No-operation cycle
    * - Whole macro
-     - 1063 fJ
-     - 688 fJ (64.7%)
+     - 1058 fJ
+     - 685 fJ (64.7%)
      - 20.1 fJ
    * - Precharge row
-     - 382 fJ
+     - 377 fJ
      - 110 fJ
      - 0.3 fJ
    * - Clock buffers, clock gate and registers
      - 159 fJ
-     - 161 fJ
+     - 160 fJ
      - 18.0 fJ
    * - Delay chain with the PR and PRB drivers
-     - 290 fJ
-     - 190 fJ
+     - 289 fJ
+     - 188 fJ
      - 0.1 fJ
    * - Row decoder and word-line drivers
-     - 126 fJ
+     - 125 fJ
      - 122 fJ
      - 0.2 fJ
    * - Column decoder and multiplexer
-     - 22 fJ
-     - 22 fJ
+     - 23 fJ
+     - 23 fJ
      - 0.2 fJ
    * - Sense amplifier, data lines and write driver
-     - 82 fJ
-     - 80 fJ
+     - 81 fJ
+     - 79 fJ
      - 0.1 fJ
 
 .. image:: energy.png
@@ -238,7 +238,7 @@ open each word line once per word.
      - Corner
      - Source
    * - Power at 100 MHz, alternating read and write over varied addresses
-     - 0.117 mW
+     - 0.116 mW
      - tt_1p20V_25C
      - power
    * - Power at 100 MHz with CE low, clock running
@@ -248,11 +248,11 @@ open each word line once per word.
    * - Standby current of the whole macro, clock stopped low
      - 0.0133 uA
      - tt_1p20V_25C
-     - leakage
+     - leakage, design run outside CI
    * - Standby current of the array and precharge row
      - 0.0067 uA
      - tt_1p20V_25C
-     - leakage
+     - leakage, design run outside CI
    * - Standby current of the whole macro, clock stopped low
      - 1.647 uA
      - ff_1p32V_105C

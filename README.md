@@ -48,28 +48,30 @@ schematic. A blank cell is a corner that the row does not name.
 |---|---|---|---|---|---|---|
 | function_typical: read errors of rw_pattern | 0 | 0 of 19 reads, met |  |  |  |  |
 | function_corners: read errors of rw_pattern | 0 | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met |
-| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 98 mV, smallest cell node difference after a write 1009 mV |  |
+| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 77 mV, smallest cell node difference after a write 1015 mV |  |
 | march_functional: read errors of March C- | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
 | march_test_mode: read errors of March C- in test mode | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
-| access_time: clock edge to Q, and split at SAE | at most 4 ns | 1.56 ns, met; 290 mV | 2.12 ns, met; 128 mV | 1.35 ns, met; 492 mV | 1.71 ns, met; 140 mV | 2.18 ns, met; 321 mV |
+| access_time: clock edge to Q, and split at SAE | at most 4 ns | 1.68 ns, met; 243 mV | 2.35 ns, met; 79 mV | 1.44 ns, met; 467 mV | 1.85 ns, met; 103 mV | 2.34 ns, met; 269 mV |
+| access_time_hot (the project's own): the access bench at ss_1p08V_m40C raised to 105 C | at most 3.0 ns |  | 2.80 ns at 105 C, met; 210 mV |  |  |  |
 | read_snm: mean minus 3 sigma at 1.08 V, 50 seeds, schematic | at least 60 mV | 165.8 mV, met | 210.7 mV, met | 101.9 mV, met | 205.9 mV, met | 110.8 mV, met |
-| energy_ratio: test-mode energy as a share of functional | at most 75% | 66.6%, met |  |  |  |  |
-| energy_ratio_stretch | at most 60% | 66.6%, missed (stretch, gates nothing) |  |  |  |  |
-| standby_leakage: array current | at most 1 uA |  |  | 0.739 uA, met |  |  |
-| functional_power at 100 MHz | at most 0.15 mW | 0.122 mW, met |  |  |  |  |
+| energy_ratio: test-mode energy as a share of functional | at most 75% | 64.7%, met |  |  |  |  |
+| energy_ratio_stretch | at most 60% | 64.7%, missed (stretch, gates nothing), pending |  |  |  |  |
+| idle_energy (the project's own): a no-operation cycle with the clock running | at most 150 fJ | 20.1 fJ, met |  |  |  |  |
+| standby_leakage: array current | at most 1 uA |  |  | 0.732 uA, met |  |  |
+| functional_power at 100 MHz | at most 0.15 mW | 0.116 mW, met |  |  |  |  |
 | test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
-| model_energy_functional: model against transistors, functional mode | within 15% | 2.14%, met | 2.93%, met | 2.03%, met | 1.38%, met | 2.08%, met |
-| model_energy_test: model against transistors, test mode | within 15% | 3.59%, met | 1.74%, met | 3.03%, met | 3.42%, met | 3.50%, met |
+| model_energy_functional: model against transistors, functional mode | within 15% | 2.42%, met | 2.31%, met | 2.49%, met | 2.24%, met | 2.41%, met |
+| model_energy_test: model against transistors, test mode | within 15% | 3.47%, met | 3.63%, met | 2.21%, met | 3.66%, met | 3.25%, met |
 | bist_bench: failed checks of the BIST bench around the model | 0 | 0, met |  |  |  |  |
 | bist_reset: BIST outputs unknown after reset | 0 | 0, met |  |  |  |  |
 | bist_routing: router violations of the BIST | 0 | 0, met |  |  |  |  |
 | bist_setup_slow, bist_hold_slow: BIST slack at the kit's slow corner | at least 0 | 3.436 ns and 0.248 ns, met |  |  |  |  |
 | bist_setup_fast, bist_hold_fast: BIST slack at the kit's fast corner | at least 0 | 6.077 ns and 0.096 ns, met |  |  |  |  |
 
-The energy bench measures 1116 fJ an operation in functional mode and 743 fJ in test mode. The
-precharge row draws 380 fJ and 108 fJ of these, and the periphery 733 fJ and 632 fJ, so the fixed
-periphery keeps the ratio above the 60% stretch. functional_power comes from the power bench's
-alternating reads and writes.
+The energy bench measures 1058 fJ an operation in functional mode and 685 fJ in test mode. The
+precharge row draws 377 fJ and 110 fJ of these, and the periphery 677 fJ and 572 fJ, so the fixed
+periphery keeps the ratio above the 60% stretch, as the section Periphery energy shows by group.
+functional_power comes from the power bench's alternating reads and writes.
 
 The BIST rows sit at tt_1p20V_25C, since no corner bears on a logic simulation and the flow times
 the kit's own slow and fast libraries.
@@ -83,8 +85,8 @@ each one.
 | Every column's NAND takes LPTEST from VSS, so test mode precharges every column | schematic, its generator and drawn column | energy_ratio |
 | The tie straps lose their substrate ties | drawn core | the LU.b measurement in signoff/sram_core.toml |
 | The BIST keeps LPTEST high across a row change | rtl/mbist.sv | bist_bench, through the model's LPTEST rule check |
- The
-split at SAE is the smallest DL/DLB difference when the sense amplifier fires, printed by access
+
+The split at SAE is the smallest DL/DLB difference when the sense amplifier fires, printed by access
 at every corner and by rw_mismatch for each seed. No PCHB is low while a word line is above VDD/2 in
 either mode, and the undecided count of storage nodes at the first capturing edge is 0 in every
 macro run.
@@ -99,23 +101,23 @@ Each periphery group takes its supply through a 1 ohm strap of its own in spice/
 beside the straps of the precharge row and the array. The energy bench prints every group's energy
 an operation in both modes, and over three no-operation cycles (CE low, clock running) that follow a
 first one left out for the last access to settle. scripts/figures.py fails the run when more than 1%
-of the supply charge passes no strap. The table gives the design run of the energy bench at
-tt_1p20V_25C with the extracted core, on the circuit of the committed periphery.
+of the supply charge passes no strap. The table gives the energy run of the CI run named under
+Simulation time, at tt_1p20V_25C with the extracted core.
 
 | Group | Blocks on its strap | Functional | Test | No-operation |
 |---|---|---|---|---|
-| clock | clock buffers, CE register, clock gate, input delays, eleven registers, LPR gate | 159.1 fJ | 160.6 fJ | 18.0 fJ |
-| chain | delay chain, PR and PRB drivers, SAE and WDE gates | 290.2 fJ | 189.8 fJ | 0.1 fJ |
-| row | window gate, predecoders, word-line drivers | 125.8 fJ | 122.3 fJ | 0.2 fJ |
-| column | column decoder and mux pairs | 22.3 fJ | 22.4 fJ | 0.2 fJ |
-| data | data-line precharge, sense amplifier, Q latch, write driver | 81.6 fJ | 80.0 fJ | 0.1 fJ |
-| precharge row | | 381.5 fJ | 110.4 fJ | 0.3 fJ |
-| whole macro | | 1063.4 fJ | 688.3 fJ (64.7%) | 20.1 fJ |
+| clock | clock buffers, CE register, clock gate, input delays, eleven registers, LPR gate | 158.7 fJ | 160.3 fJ | 18.0 fJ |
+| chain | delay chain, PR and PRB drivers, SAE and WDE gates | 289.5 fJ | 188.2 fJ | 0.1 fJ |
+| row | window gate, predecoders, word-line drivers | 125.2 fJ | 121.7 fJ | 0.2 fJ |
+| column | column decoder and mux pairs | 22.8 fJ | 22.6 fJ | 0.2 fJ |
+| data | data-line precharge, sense amplifier, Q latch, write driver | 80.8 fJ | 78.8 fJ | 0.1 fJ |
+| precharge row | | 377.1 fJ | 109.9 fJ | 0.3 fJ |
+| whole macro | | 1057.9 fJ | 684.5 fJ (64.7%) | 20.1 fJ |
 
 The chain draws 100 fJ more in functional mode, because there PRB drives the PCHB lines of all
 sixteen columns through the precharge row's transmission gates, against three in test mode. Of the
-rest, the PR and PRB lines take about 130 fJ an operation, set by the core's 23 fF and 15 fF of
-extracted wiring and the gates along them.
+rest, the PR and PRB lines took about 130 fJ an operation in a short design run with a strap on each
+driver, set by the core's 23 fF and 15 fF of extracted wiring and the gates along them.
 
 ### Cuts
 
@@ -132,20 +134,22 @@ were undone. The rank is the test-mode energy saved per picosecond of access spe
 | 3 | read window closed by SAEB | | 4.5 fJ more | | 1.777 ns | 2.958 ns | none, undone |
 | 4 | PB drivers at 1.2/0.3 um and sense tail at 2.0 um | | 2.1 fJ less | | 1.679 ns | 2.799 ns | undone, 0.3% of test-mode energy |
 | 5 | input delays, which restore the hold time (doc/failures.rst) | 1063.4 fJ | 688.3 fJ | 64.7% | | | costs 11 fJ |
+| 6 | gear integration in the macro decks (doc/failures.rst), the committed design in CI | 1057.9 fJ | 684.5 fJ | 64.7% | 1.685 ns | 2.802 ns | |
 
-Most of step 1's access time went into the extra predecode stage of the window and the clock gate's
+Steps 0 to 5 ran under the trapezoidal rule and step 6 under gear, which moved the energies by
+less than 0.6% and the ratio by 0.02%. Most of step 1's access time went into the extra predecode stage of the window and the clock gate's
 insertion delay. Step 2 cut the clock group by 30 fJ and the PR and PRB drivers by 13 fJ in the
 short design sequence.
 
-energy_ratio_stretch stays pending at 64.7%. For 60% the periphery that both modes share would have
-to fall by another 116 fJ an operation, while the clock group (161 fJ in test mode) and the PR and
+energy_ratio_stretch stays pending at 64.7% after these attempts. For 60% the periphery that both
+modes share would have to fall by another 116 fJ an operation, while the clock group (161 fJ in test mode) and the PR and
 PRB lines are near the floors that their loads set.
 
 ### No-operation cycle and idle power
 
 A no-operation cycle moves the clock buffers, the CE register and the clock gate's latch, and
 nothing else. The project's row idle_energy holds it to at most 150 fJ at tt_1p20V_25C. At 20.1 fJ a
-cycle (the run above), a macro idling at 100 MHz with CE low draws 2.0 uW.
+cycle (the CI run above), a macro idling at 100 MHz with CE low draws 2.0 uW.
 
 ## The drawn core
 
@@ -192,10 +196,10 @@ the single 1 back. Columns 2 to 15 float through the pause.
 
 | Pause | Read errors | Cells changed | Split on the floating line, cell's 1 side less its 0 side | Lower line |
 |---|---|---|---|---|
-| 100 ns | 0 | 0 | 1147 mV | 88 mV |
-| 500 ns | 0 | 0 | 736 mV | 293 mV |
-| 1 us | 0 | 0 | 340 mV | 498 mV |
-| 2 us | 0 | 0 | -227 mV | 600 mV |
+| 100 ns | 0 | 0 | 1143 mV | 90 mV |
+| 500 ns | 0 | 0 | 726 mV | 299 mV |
+| 1 us | 0 | 0 | 331 mV | 504 mV |
+| 2 us | 0 | 0 | -233 mV | 599 mV |
 | 5 us | 0 | 0 | -850 mV | 438 mV |
 | 20 us | 0 | 0 | -833 mV | 456 mV |
 
@@ -271,24 +275,26 @@ models and netlists, with the core extracted. A characterisation run of the macr
 energy against the charge that it restored, the swing of one pulse on each line and the access time.
 The model and a second macro run then walk up(r0,w1) over the last three words of a row and across
 the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from the CI run
-named under Simulation time, and design runs at commit 0b5f030 gave the same.
+named under Simulation time.
 
 | Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|
-| access_ns | 1.559 | 2.117 | 1.347 | 1.713 | 2.176 |
-| read_fj, outside the precharge row | 714.4 | 552.9 | 944.3 | 564.7 | 585.3 |
-| write_fj, outside the precharge row | 758.0 | 536.5 | 1009.5 | 599.7 | 615.2 |
-| nop_fj, outside the precharge row | 446.0 | 349.5 | 591.7 | 358.7 | 363.0 |
-| toggle_fj, a column's PCHB pulse | 0.495 | 0.297 | 0.841 | 0.347 | 0.470 |
-| line_ff, bit-line capacitance | 15.54 | 16.66 | 15.46 | 15.59 | 15.68 |
-| pulse_drop_v, one pulse on a line | 1.226 | 1.093 | 1.345 | 1.080 | 1.104 |
-| selected_drop_v, read swing of the selected line | 0.842 | 0.707 | 0.997 | 0.614 | 0.795 |
-| opposite_drop_v, the cell's 1-side line | 0.105 | 0.092 | 0.122 | 0.091 | 0.094 |
-| Model, functional, fJ an operation | 1124.4 | 882.5 | 1450.2 | 894.6 | 919.3 |
-| Transistors, functional | 1149.0 | 909.1 | 1480.3 | 907.1 | 938.8 |
-| Model, test mode | 908.6 | 696.3 | 1187.9 | 719.7 | 742.3 |
-| Transistors, test mode | 877.1 | 684.4 | 1153.0 | 695.9 | 717.2 |
+| access_ns | 1.682 | 2.347 | 1.436 | 1.853 | 2.339 |
+| read_fj, outside the precharge row | 657.5 | 513.8 | 867.1 | 519.4 | 540.6 |
+| write_fj, outside the precharge row | 685.8 | 532.7 | 914.3 | 546.3 | 558.6 |
+| nop_fj, outside the precharge row | 49.9 | 39.2 | 84.2 | 40.0 | 43.6 |
+| toggle_fj, a column's PCHB pulse | 0.180 | 0.117 | 0.430 | 0.123 | 0.198 |
+| line_ff, bit-line capacitance | 15.69 | 15.76 | 15.60 | 15.57 | 15.75 |
+| pulse_drop_v, one pulse on a line | 1.225 | 1.103 | 1.343 | 1.097 | 1.103 |
+| selected_drop_v, read swing of the selected line | 0.879 | 0.781 | 1.076 | 0.720 | 0.842 |
+| opposite_drop_v, the cell's 1-side line | 0.105 | 0.090 | 0.121 | 0.090 | 0.093 |
+| Model, functional, fJ an operation | 1060.3 | 838.0 | 1363.7 | 842.6 | 866.7 |
+| Transistors, functional | 1086.6 | 857.8 | 1398.5 | 861.9 | 888.1 |
+| Model, test mode | 845.2 | 663.4 | 1103.0 | 670.1 | 691.4 |
+| Transistors, test mode | 816.9 | 640.2 | 1079.2 | 646.4 | 669.7 |
 
+The no-operation cycle of the characterisation follows a read and includes the CE register and the
+clock gate turning off, so nop_fj is larger than the settled cycles of the energy bench.
 One pulse takes a floating line from VDD to within 30 mV of VSS at every corner, so the model drains
 a line by one pulse's drop and no further. The fixed energies include the inputs' own toggling in
 the characterisation run, which differs from that of the comparison sequence, and test mode's error
@@ -400,34 +406,38 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 ## Simulation time
 
-The whole macro holds 2,578 devices, and the extracted core adds 1136 fF of wiring capacitance.
-Each run is one ngspice thread. The table gives the CPU time of each bench in the CI run of commit
-10d0a8e on eight cores, taken from the times at which signoff wrote each run's deck and its last
-output.
+The extracted core adds 1136 fF of wiring capacitance to the macro. Each run is one ngspice thread,
+and the macro decks integrate with gear. The table gives the CPU time of each bench in the
+clean-clone CI run of commit 8d96ba5 on eight cores, taken from the times at which signoff wrote
+each run's deck and its last output.
 
 | Bench | Runs | Longest run | CPU minutes |
 |---|---|---|---|
-| march_test | 5 | 24.2 min | 115.3 |
-| march_func | 5 | 23.4 min | 112.3 |
-| model | 5 | 7.9 min | 37.2 |
-| rw_mismatch | 20 | 1.9 min | 35.0 |
-| rw_pattern | 5 | 6.8 min | 32.3 |
-| energy | 1 | 20.1 min | 20.1 |
-| access | 5 | 2.6 min | 12.5 |
-| test_pause | 1 | 8.3 min | 8.3 |
-| power | 1 | 6.8 min | 6.8 |
-| core_split (signoff/sram_core.toml) | 5 | 0.9 min | 4.3 |
-| flow, on two cores | 1 | 4.2 min | 8.4 |
-| leakage | 1 | 2.3 min | 2.3 |
-| snm | 250 | under 0.1 min | 2.2 |
+| march_test | 5 | 22.9 min | 109.2 |
+| march_func | 5 | 23.2 min | 108.2 |
+| rw_mismatch | 20 | 1.8 min | 34.0 |
+| rw_pattern | 5 | 7.1 min | 33.8 |
+| model | 5 | 6.7 min | 31.0 |
+| energy | 1 | 18.1 min | 18.1 |
+| access | 6 | 2.4 min | 12.6 |
+| test_pause | 1 | 8.2 min | 8.2 |
+| power | 1 | 5.6 min | 5.6 |
+| core_split (signoff/sram_core.toml) | 5 | 0.7 min | 3.3 |
+| flow | 1 | 3.0 min | 3.0 |
+| snm | 250 | under 0.1 min | 1.8 |
+| leakage | 1 | 1.3 min | 1.3 |
 | bist | 1 | 0.1 min | 0.1 |
 
-The spec check of signoff/sram256x1.toml took 3244 s and its faults check 917 s, most of it the
-energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 70 min 36 s on eight
-cores and 413 CPU minutes, and ended in SIGNOFF PASS for both signoff/sram_core.toml and
-signoff/sram256x1.toml, with every faults check passing. A machine with two cores would need over
-200 minutes, more than CI's 120, so that item stays open in signoff/pending. Every listed case is
-kept.
+The spec check of signoff/sram256x1.toml took 3069 s and its faults check 1125 s, most of it the
+energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 70 min 54 s on eight
+cores and 397 CPU minutes (user and system time of the run), against 413 CPU minutes for commit
+6e4d435, and ended in SIGNOFF PASS for both signoff/sram_core.toml and signoff/sram256x1.toml, with
+every faults check passing. A machine with two cores would need about 200 minutes, more than CI's
+120, so that item stays open in signoff/pending. Every listed case is kept.
+
+An earlier clean-clone run of commit 4d70819, with the trapezoidal rule, took 52 min 34 s and 297
+CPU minutes and stopped march_test at tt_1p20V_25C, as doc/failures.rst records. Gear costs about a
+third more time in the march benches.
 
 ## Files
 
