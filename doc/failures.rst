@@ -198,6 +198,16 @@ rule's ringing swung the supply current by 11 uA from point to point, so macro_u
 The bench now stops the clock, integrates with gear and averages the last 5 us of a 10 us run, and
 the figures print each current's drift between the two halves of that window.
 
+Time step too small as the registers settled
+--------------------------------------------
+
+In a design run of rw_mismatch at sf_1p08V_m40C, sample 7 stopped with a time step too small at
+1.59 ns, before the first clock edge. Under uic every node starts at VSS, and the slave latch of the
+D register, closed while GCLK is low, was still resolving from mid-rail through its minimum clocked
+keeper. scripts/bench_include.py now types out build/bench/registers_start.spice, which every macro
+deck includes and which starts each register with Q low and the clock gate closed. The 20 samples
+then ran to their ends with no error.
+
 Time step too small as SAE fired, again
 ---------------------------------------
 

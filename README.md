@@ -136,8 +136,9 @@ were undone. The rank is the test-mode energy saved per picosecond of access spe
 | 5 | input delays, which restore the hold time (doc/failures.rst) | 1063.4 fJ | 688.3 fJ | 64.7% | | | costs 11 fJ |
 | 6 | gear integration in the macro decks (doc/failures.rst), the committed design in CI | 1057.9 fJ | 684.5 fJ | 64.7% | 1.685 ns | 2.802 ns | |
 
-Steps 0 to 5 ran under the trapezoidal rule and step 6 under gear, which moved the energies by
-less than 0.6% and the ratio by 0.02%. Most of step 1's access time went into the extra predecode stage of the window and the clock gate's
+Steps 0 to 5 ran under the trapezoidal rule with the registers starting from VSS. Step 6 ran under
+gear with the registers started settled (doc/failures.rst), and the two changes together moved the
+energies by less than 0.6% and the ratio by 0.02%. Most of step 1's access time went into the extra predecode stage of the window and the clock gate's
 insertion delay. Step 2 cut the clock group by 30 fJ and the PR and PRB drivers by 13 fJ in the
 short design sequence.
 
@@ -377,9 +378,11 @@ at ss_1p08V_m40C.
 | Write driver (benches/write_far.sp) | far-cell write through the mux | 0.8 ns window | 0.404 ns at ss |
 
 Two budgets of the plan are missed on the macro, none of them a row of the specification. The word
-line reaches 50% 1.30 ns after the clock edge at ss_1p08V_m40C against 1.1 ns (access in the CI
-run), yet the access time there stays at 2.12 ns. The periphery, everything outside the core's two
-straps, draws more than the 250 fJ an operation budgeted for it, as given under Results. The core's
+line reached 50% 1.30 ns after the clock edge at ss_1p08V_m40C against 1.1 ns, on the periphery
+before the clock gate (access in the CI run of commit 10d0a8e), and was not measured again. The
+clock gate and the extra predecode stage make it later still, while the access time there is
+2.35 ns in the CI run of commit 8d96ba5. The periphery, everything outside the core's two straps,
+draws more than the 250 fJ an operation budgeted for it, as the section Periphery energy gives. The core's
 standby leakage now meets its 0.8 uA budget.
 
 ## Tools
