@@ -7,8 +7,14 @@ dff_timing: setup, hold and clock to output at the macro pins, through the clock
 * low. Nominal delays have the data settled 1 ns either side of the edge. Each figure is the worse of rising
 * and falling data.
 
-.include spice/registers.spice
+.include build/cells/dff.spice
+.include build/cells/input_delay.spice
+.include build/cells/clock_gate.spice
+.include build/cells/inv.spice
+.include build/cells/inv_drive.spice
+.include build/cells/nand2.spice
 .include build/cells/delay_inv.spice
+.include spice/registers.spice
 
 .param tsetup=1n thold=1n rising=1 ce_moves=0
 

@@ -5,8 +5,8 @@
 .include build/bench/background_rows.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rw_pattern.vvp"] delay=500p
 
-* 24 accesses, the last one strobed at edge 25
-.tran 0.5n 255n uic
+* 27 steps, the last one strobed at edge 28
+.tran 0.5n 285n uic
 
 .control
 set filetype=binary

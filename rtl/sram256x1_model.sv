@@ -5,18 +5,19 @@
 // settled_high, as shares of vdd) and float_limit_ns come from test_pause at ff_1p32V_105C, the
 // fastest leakage, at every corner.
 module sram256x1_model #(
-    parameter real access_ns = 1.680,
+    parameter real access_ns = 1.683,
     parameter real setup_ns = 0.3,
     parameter real hold_ns = 0.2,
     parameter real vdd = 1.2,
-    parameter real read_fj = 659.5,
-    parameter real write_fj = 686.4,
-    parameter real nop_fj = 50.0,
-    parameter real toggle_fj = 0.162,
-    parameter real line_ff = 15.85,
-    parameter real pulse_drop_v = 1.224,
-    parameter real selected_drop_v = 0.878,
-    parameter real opposite_drop_v = 0.104,
+    parameter real read_fj = 546.1,
+    parameter real write_fj = 560.3,
+    parameter real nop_fj = 50.3,
+    parameter real toggle_fj = 4.615,
+    parameter real switch_fj = 4.764,
+    parameter real line_ff = 16.66,
+    parameter real pulse_drop_v = 1.225,
+    parameter real selected_drop_v = 0.879,
+    parameter real opposite_drop_v = 0.105,
     parameter real restore_margin_v = 0.05,
     parameter real settle_ns = 2000.0,
     parameter real settled_low = 0.35,
@@ -41,6 +42,7 @@ module sram256x1_model #(
     real     left_bl [16];
     real     left_blb [16];
     bit      floating [16];
+    bit      own_gate [16];
     realtime floating_since [16];
     int      discharged_row [16];
 
@@ -62,6 +64,7 @@ module sram256x1_model #(
             left_bl[c] = vdd;
             left_blb[c] = vdd;
             floating[c] = 1'b0;
+            own_gate[c] = 1'b0;
             floating_since[c] = 0;
             discharged_row[c] = -1;
         end
@@ -131,8 +134,9 @@ module sram256x1_model #(
                           input logic data, input logic low_power, input bit timing_broken);
         int  row, selected;
         bit  precharged [16];
-        bit  row_change_broken, float_broken;
-        real restore_fj;
+        bit  row_change_broken, float_broken, own;
+        int  gates_risen, gates_switched;
+        real precharge_fj;
         logic value;
 
         row = address[7:4];
@@ -202,13 +206,25 @@ module sram256x1_model #(
             Q <= #(access_ns) value;
         end
 
+        // An access raises the PCHB gate of every column whose precharge was on, whichever of PRB
+        // and the column's own gate drives it. A column's gate changes source when LPR or the
+        // selection moves it between the two.
+        gates_risen = 0;
+        gates_switched = 0;
+        for (int c = 0; c < 16; c++) begin
+            gates_risen += enable && !floating[c];
+            own = enable && low_power && c != selected;
+            gates_switched += own != own_gate[c];
+            own_gate[c] = own;
+        end
+        precharge_fj = toggle_fj * gates_risen + switch_fj * gates_switched;
+
         // precharge phase: every column, or in test mode the selected column and its neighbours
-        restore_fj = 0.0;
         for (int c = 0; c < 16; c++) begin
             precharged[c] = !(enable && low_power) || c == selected || c == selected - 1
                             || c == selected + 1;
             if (precharged[c]) begin
-                restore_fj += toggle_fj + vdd * line_ff * ((vdd - bl[c]) + (vdd - blb[c]));
+                precharge_fj += vdd * line_ff * ((vdd - bl[c]) + (vdd - blb[c]));
                 bl[c] = vdd;
                 blb[c] = vdd;
                 floating[c] = 1'b0;
@@ -224,13 +240,13 @@ module sram256x1_model #(
         // energy of the operation
         if (!enable) begin
             nops++;
-            nop_energy_fj += nop_fj + restore_fj;
+            nop_energy_fj += nop_fj + precharge_fj;
         end else if (write) begin
             writes++;
-            write_energy_fj += write_fj + restore_fj;
+            write_energy_fj += write_fj + precharge_fj;
         end else begin
             reads++;
-            read_energy_fj += read_fj + restore_fj;
+            read_energy_fj += read_fj + precharge_fj;
         end
         energy_fj = read_energy_fj + write_energy_fj + nop_energy_fj;
     endtask

@@ -31,6 +31,9 @@ ENERGY_OPERATIONS = 33
 ENERGY_NOP_SETTLE = 1
 ENERGY_NOPS = 3
 
+# the March benches: March C- over the BIST's window of eight words, 80 accesses from edge 1
+MARCH_ACCESSES = 80
+
 # check and expect are sampled this long before the strobe edge, where they are settled
 SAMPLE_AHEAD = 0.2e-9
 
@@ -259,6 +262,13 @@ def energy_figures(vectors, edges):
     return found
 
 
+def march_energy(vectors, edges):
+    """Energy an operation over the BIST's March C- window, fJ, whole and of the precharge row."""
+    parts = energies(vectors, capture(edges, 1), capture(edges, 1 + MARCH_ACCESSES))
+    return {"energy_fj": parts["total"] / MARCH_ACCESSES * 1e15,
+            "precharge_fj": parts["precharge"] / MARCH_ACCESSES * 1e15}
+
+
 # standby is averaged over the last 5 us of the leakage run, after the clock has stayed low for 4.9 us
 STANDBY_WINDOW = 5e-6
 STANDBY_QUIET = 4.9e-6
@@ -305,6 +315,8 @@ def figures(bench, vectors, vdd):
         found["split_mv"] = read_splits(vectors, vdd, capture(edges, 1)) * 1e3
     if bench == "rw_mismatch":
         found["write_node_mv"] = write_margin(vectors, vdd, "xr15c15") * 1e3
+    if bench in ("march_func", "march_test"):
+        found.update(march_energy(vectors, edges))
     if bench == "access":
         found["tacc_ns"] = access_time(vectors, vdd, [capture(edges, 4), capture(edges, 6)]) * 1e9
     if bench == "energy":

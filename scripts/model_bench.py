@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,8 @@ from scripts import figures  # noqa: E402
 from scripts.figures import FigureError, at, capture, clock_edges, crossing_after, energies, vector  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sram_core", "row_decoder", "col_mux", "sense_amp", "write_driver", "dff")
+with open(ROOT / "signoff/sram256x1.toml", "rb") as config:
+    CELLS = tuple(tomllib.load(config)["library"]["cells"])
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?", re.I)
 SIMULATOR_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -31,11 +33,12 @@ FLOATING_COLUMNS = range(2, 16)
 OPERATIONS = {1: 3, 2: 3, 3: 3, 4: 3, 5: 3, 6: 0, 7: 0, 8: 0}
 TEST_MODE_HIGH = (6, 7)
 
-# the comparison sequence: seven operations in each mode
-COMPARE_OPERATIONS = 7
+# the comparison sequence: three words and a row change in functional mode, then five words and a row
+# change in test mode
+COMPARE_OPERATIONS = {"func": 7, "test": 11}
 
 # the model's parameters, in the order of its parameter list
-PARAMETERS = ("access_ns", "vdd", "read_fj", "write_fj", "nop_fj", "toggle_fj", "line_ff",
+PARAMETERS = ("access_ns", "vdd", "read_fj", "write_fj", "nop_fj", "toggle_fj", "switch_fj", "line_ff",
               "pulse_drop_v", "selected_drop_v", "opposite_drop_v")
 
 
@@ -124,25 +127,47 @@ def levels(vectors, edges, operation, columns):
             for c in columns]
 
 
-def precharged(operation):
-    """Columns that the precharge phase of a characterisation operation restores."""
-    if operation in TEST_MODE_HIGH:
+def kind(operation):
+    if operation in CHARACTERISE_WRITES:
+        return "write"
+    return "nop" if operation == CHARACTERISE_NOP else "read"
+
+
+def precharge_events(operations):
+    """For each characterisation operation, by the model's rules: the PCHB gates that rise as it starts
+    (every column whose precharge was on, unless it is a no-operation cycle), the columns that its
+    precharge phase restores, and the gates that change source between PRB and the column's own gate."""
+    on, local, events = set(range(16)), set(), {}
+    for operation in operations:
+        enabled = operation != CHARACTERISE_NOP
+        low_power = enabled and operation in TEST_MODE_HIGH
         selected = OPERATIONS[operation]
-        return [c for c in (selected - 1, selected, selected + 1) if 0 <= c < 16]
-    return list(range(16))
+        own = {c for c in range(16) if low_power and c != selected}
+        restored = [c for c in (selected - 1, selected, selected + 1) if 0 <= c < 16] if low_power \
+            else list(range(16))
+        events[operation] = (len(on) if enabled else 0, restored, len(own ^ local))
+        on, local = set(restored), own
+    return events
 
 
-def precharge_fit(rows, targets):
-    """Toggle energy of one column (fJ) and line capacitance (fF) from the precharge row's energy of
-    each operation (fJ) against [columns restored, VDD times the volts they restored]."""
+def precharge_fit(kinds, rows, targets):
+    """Energy of one column's PCHB gate rising (fJ), bit-line capacitance (fF) and energy of one gate
+    changing source (fJ), from the chain and precharge groups' energy of each operation (fJ) against
+    [gates risen, VDD times the volts restored, gates switched], each kind of operation with a fixed
+    energy of its own."""
+    names = sorted(set(kinds))
     rows, targets = np.array(rows, dtype=float), np.array(targets, dtype=float)
-    if rows.shape != (targets.size, 2) or targets.size < 3 or np.linalg.matrix_rank(rows) < 2:
-        raise FigureError("the precharge energies cannot separate toggling from restoring")
-    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
-    toggle_fj, line_ff = (float(value) for value in solution)
-    if toggle_fj < 0 or line_ff <= 0:
-        raise FigureError(f"precharge fit gave {toggle_fj:.3g} fJ a toggle and {line_ff:.3g} fF a line")
-    return toggle_fj, line_ff
+    if rows.shape != (targets.size, 3) or len(kinds) != targets.size:
+        raise FigureError("the precharge fit needs three terms and a kind for each operation")
+    design = np.hstack([np.array([[float(k == name) for name in names] for k in kinds]), rows])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise FigureError("the operations cannot separate gate, line and switching energy")
+    solution, *_ = np.linalg.lstsq(design, targets, rcond=None)
+    toggle_fj, line_ff, switch_fj = (float(value) for value in solution[-3:])
+    if toggle_fj < 0 or line_ff <= 0 or switch_fj < 0:
+        raise FigureError(f"precharge fit gave {toggle_fj:.3g} fJ a gate, {line_ff:.3g} fF a line and "
+                          f"{switch_fj:.3g} fJ a switch")
+    return toggle_fj, line_ff, switch_fj
 
 
 def characterise(vectors, vdd):
@@ -151,22 +176,25 @@ def characterise(vectors, vdd):
     time = vector(vectors, "time")
     supply = at(time, vector(vectors, "vdd"), edges[0])
 
-    # energy of each operation, the precharge row apart from the rest (periphery and cells)
+    # energy of each operation, whole and by supply group
     parts = {}
     for operation in OPERATIONS:
         start, stop = window(vectors, edges, operation)
         parts[operation] = energies(vectors, start, stop)
-    periphery = {k: (p["total"] - p["precharge"]) * 1e15 for k, p in parts.items()}
 
-    # toggle energy and line capacitance from the precharge row's energy and the charge it restored
+    # PRB charges a column's PCHB gate from the chain group and the column's own gate from the
+    # precharge row, so the gate energy is fitted to the two groups together
+    events = precharge_events(OPERATIONS)
     rows, targets = [], []
     for operation in OPERATIONS:
         amounts = restores(vectors, edges, operation)
-        restored = precharged(operation)
-        rows.append([len(restored), supply * sum(sum(amounts[c]) for c in restored)])
-        targets.append(parts[operation]["precharge"] * 1e15)
+        risen, restored, switched = events[operation]
+        rows.append([risen, supply * sum(sum(amounts[c]) for c in restored), switched])
+        targets.append((parts[operation]["chain"] + parts[operation]["precharge"]) * 1e15)
+    toggle_fj, line_ff, switch_fj = precharge_fit([kind(k) for k in OPERATIONS], rows, targets)
+    fixed = {k: parts[k]["total"] * 1e15 - toggle_fj * row[0] - line_ff * row[1] - switch_fj * row[2]
+             for k, row in zip(OPERATIONS, rows)}
     floating_levels = [levels(vectors, edges, k, FLOATING_COLUMNS) for k in CHARACTERISE_FLOATING]
-    toggle_fj, line_ff = precharge_fit(rows, targets)
 
     # pulse drop on the unselected columns and on the selected one in the functional reads
     unselected, opposite, selected = [], [], []
@@ -199,10 +227,11 @@ def characterise(vectors, vdd):
     return {
         "access_ns": max(delays) * 1e9,
         "vdd": supply,
-        "read_fj": float(np.mean([periphery[k] for k in CHARACTERISE_READS])),
-        "write_fj": float(np.mean([periphery[k] for k in CHARACTERISE_WRITES])),
-        "nop_fj": periphery[CHARACTERISE_NOP],
+        "read_fj": float(np.mean([fixed[k] for k in CHARACTERISE_READS])),
+        "write_fj": float(np.mean([fixed[k] for k in CHARACTERISE_WRITES])),
+        "nop_fj": fixed[CHARACTERISE_NOP],
         "toggle_fj": toggle_fj,
+        "switch_fj": switch_fj,
         "line_ff": line_ff,
         "pulse_drop_v": pulse_drop_v,
         "selected_drop_v": selected_drop_v,
@@ -217,9 +246,11 @@ def transistor_energy(vectors, vdd):
     edges = clock_edges(vectors, vdd)
     found = {"undecided": figures.undecided(vectors, vdd, capture(edges, 1))}
     found["reads"], found["errors"] = figures.read_errors(vectors, vdd)
-    for mode, first in (("func", 1), ("test", 1 + COMPARE_OPERATIONS)):
-        parts = energies(vectors, capture(edges, first), capture(edges, first + COMPARE_OPERATIONS))
-        found[mode] = parts["total"] / COMPARE_OPERATIONS * 1e15
+    first = 1
+    for mode, count in COMPARE_OPERATIONS.items():
+        parts = energies(vectors, capture(edges, first), capture(edges, first + count))
+        found[mode] = parts["total"] / count * 1e15
+        first += count
     return found
 
 

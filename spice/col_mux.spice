@@ -1,10 +1,5 @@
 * column decoder and 16:1 column multiplexer
 
-.include ../build/cells/inv.spice
-.include ../build/cells/nand2.spice
-.include ../build/cells/nor2.spice
-.include ../build/cells/mux_pair.spice
-
 .subckt col_mux C0 C0B C1 C1B C2 C2B C3 C3B
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

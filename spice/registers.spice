@@ -1,12 +1,5 @@
 * input registers and the clock gate
 
-.include ../build/cells/dff.spice
-.include ../build/cells/input_delay.spice
-.include ../build/cells/clock_gate.spice
-.include ../build/cells/inv.spice
-.include ../build/cells/inv_drive.spice
-.include ../build/cells/nand2.spice
-
 .subckt registers CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST
 + GCLK AR0 ARB0 AR1 ARB1 AR2 ARB2 AR3 ARB3 AR4 ARB4 AR5 ARB5 AR6 ARB6 AR7 ARB7
 + WER WERB DR LPR VDD VSS

@@ -1,14 +1,5 @@
 * row decoder, word-line drivers and the access-window timing chain
 
-.include ../build/cells/inv.spice
-.include ../build/cells/inv_drive.spice
-.include ../build/cells/nand2.spice
-.include ../build/cells/nand2_drive.spice
-.include ../build/cells/nand3.spice
-.include ../build/cells/nor2.spice
-.include ../build/cells/nor2_drive.spice
-.include ../build/cells/delay_inv.spice
-
 .subckt row_decoder CLK R4 R4B R5 R5B R6 R6B R7 R7B WER WERB
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + SAE WDE PR PRB VDDCHAIN VDDROW VSS

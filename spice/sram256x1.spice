@@ -1,11 +1,26 @@
 * sram256x1 top level
 
+* Every leaf cell is included here once, so that the blocks share one definition of each.
+.include ../build/cells/inv.spice
+.include ../build/cells/inv_drive.spice
+.include ../build/cells/nand2.spice
+.include ../build/cells/nand2_drive.spice
+.include ../build/cells/nand3.spice
+.include ../build/cells/nor2.spice
+.include ../build/cells/nor2_drive.spice
+.include ../build/cells/delay_inv.spice
+.include ../build/cells/input_delay.spice
+.include ../build/cells/clock_gate.spice
+.include ../build/cells/dff.spice
+.include ../build/cells/mux_pair.spice
+.include ../build/cells/sense_amp.spice
+.include ../build/cells/write_driver.spice
+
+* blocks
 .include registers.spice
 .include row_decoder.spice
 .include col_mux.spice
 .include sram_core.spice
-.include ../build/cells/sense_amp.spice
-.include ../build/cells/write_driver.spice
 
 .subckt sram256x1 CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST Q VDD VSS
 

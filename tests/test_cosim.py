@@ -33,9 +33,10 @@ def read_sequence(path):
         if fields[0] == "background":
             background = fields[1]
             continue
-        mode, operation, row, column, launch = fields
+        mode, operation, row, column, launch, *flag = fields
         steps.append({"test": mode == "test", "operation": operation, "row": int(row),
-                      "column": int(column), "launch": launch, "element": 0})
+                      "column": int(column), "launch": launch, "element": 0,
+                      "lptest_high": flag == ["lptest"]})
     return background, steps
 
 
@@ -56,7 +57,7 @@ def march_steps(test_mode, first=12, count=8):
 def pin_state(step, next_step):
     """{ce, we, address, d, lptest} that the macro must capture for a step."""
     active = step["operation"] != "nop"
-    low_power = (next_step is not None and step["test"] and next_step["test"] and active
+    low_power = step.get("lptest_high", False) or (next_step is not None and step["test"] and next_step["test"] and active
                  and next_step["operation"] != "nop" and step["element"] == next_step["element"]
                  and step["row"] == next_step["row"] and abs(step["column"] - next_step["column"]) <= 1)
     return {"ce": int(active), "we": int(step["operation"] in ("w0", "w1")),
@@ -192,7 +193,7 @@ def test_sequence_program(built, tmp_path, program):
 
 def test_sequence_lengths():
     lengths = {name: len(read_sequence(ROOT / "tests" / "cases" / f"{name}.seq")[1]) for name in SEQUENCES}
-    assert lengths["rw_pattern"] == 24
+    assert lengths["rw_pattern"] == 27
     assert lengths["energy"] == 70
     assert lengths["power"] == 20
     assert lengths["rw_mismatch"] == 6 and lengths["access"] == 6
@@ -223,7 +224,7 @@ def test_march_sees_stuck_cell(built, tmp_path):
 
 def test_checker_refuses_a_shifted_or_wrong_trace(built, tmp_path):
     background, steps = read_sequence(ROOT / "tests" / "cases" / "rw_pattern.seq")
-    edges, pins, strobes, extra = parse_trace(simulate(built, tmp_path, "rw_pattern", 28, background))
+    edges, pins, strobes, extra = parse_trace(simulate(built, tmp_path, "rw_pattern", len(steps) + 4, background))
     late_by_one = [(t + 1, s) for t, s in pins]
     assert check_trace((edges, late_by_one, strobes, extra), steps, background)
     swapped = [(t, dict(s, d=1 - s["d"])) for t, s in pins]
@@ -239,6 +240,8 @@ def test_checker_refuses_a_shifted_or_wrong_trace(built, tmp_path):
     ("background zero\nfunc r 1 0\n", "cannot read"),
     ("background zero\nfunc r 1 0 early\n", "cannot read"),
     ("background stripes\nfunc r 1 0 late\n", "cannot read"),
+    ("background zero\nfunc r 1 0 late lptest\n", "cannot read"),
+    ("background zero\ntest r 1 0 late high\n", "cannot read"),
     ("func r 1 0 late\n", "needs a background"),
     ("background zero\n# nothing\n", "needs a background"),
     ("background zero\nfunc r 1 0 hold\n", "no earlier access to hold"),

@@ -158,6 +158,31 @@ def test_energy_figures_take_each_mode_and_the_settled_no_operations(tmp_path, m
     assert found["nop_chain_fj"] == pytest.approx(0.25 * 0.8 * 1e3 * VDD, rel=0.02)
 
 
+def test_march_energy_counts_the_eighty_accesses_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(figures, "MARCH_ACCESSES", 4)
+    time = timeline(7)
+
+    # 2 pC in each of the four accesses from the first edge, and 9 pC before it and after the fourth
+    # access, which are not counted
+    charge = {0: 2, 1: 2, 2: 2, 3: 2, 4: 9}
+    total = np.zeros_like(time)
+    total[(time >= 1e-9) & (time < 2e-9)] = 9e-12 / 1e-9 * 1e3
+    for n, coulombs in charge.items():
+        total[(time >= edge(n) + 1e-9) & (time < edge(n) + 2e-9)] = coulombs * 1e-12 / 1e-9 * 1e3
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **supplies(time, total, 0.25 * total, 0.25 * total)})
+    found = figures.march_energy(vectors, figures.clock_edges(vectors, VDD))
+    assert found["energy_fj"] == pytest.approx(2e3 * VDD, rel=0.02)
+    assert found["precharge_fj"] == pytest.approx(0.5e3 * VDD, rel=0.02)
+
+
+def test_march_energy_fails_on_a_run_that_ends_early(tmp_path):
+    time = timeline(40)
+    total = np.ones_like(time)
+    vectors = raw(tmp_path, {"time": time, "clk": clock(time), **supplies(time, total, 0 * total, 0 * total)})
+    with pytest.raises(figures.FigureError):
+        figures.march_energy(vectors, figures.clock_edges(vectors, VDD))
+
+
 def test_energies_window_must_hold_points(tmp_path):
     time = timeline(3)
     vectors = raw(tmp_path, {"time": time, **supplies(time, time * 0, time * 0, time * 0)})

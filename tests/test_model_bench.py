@@ -37,20 +37,30 @@ def test_garbled_model_output_fails():
         model_bench.parse_model_output("func_fj = 8x2\ntest_fj = 1\nreads = 1\nerrors = 0\nviolations = 0\n")
 
 
-def test_test_mode_operations_restore_the_selected_column_and_its_neighbour():
-    assert model_bench.precharged(6) == [0, 1]
-    assert model_bench.precharged(2) == list(range(16))
-    assert model_bench.precharged(8) == list(range(16))
+def test_precharge_events_follow_the_characterisation():
+    events = model_bench.precharge_events(model_bench.OPERATIONS)
+    assert events[1] == (16, list(range(16)), 0)
+    assert events[5] == (0, list(range(16)), 0)
+
+    # test mode at column 0: LPR moves 15 gates onto their own OAI21 and back at the last read
+    assert events[6] == (16, [0, 1], 15)
+    assert events[7] == (2, [0, 1], 0)
+    assert events[8] == (2, list(range(16)), 15)
+
+
+def test_flatten_reads_the_listed_cells_from_the_configuration():
+    assert {"sram_core", "row_decoder", "inv", "mux_pair"} <= set(model_bench.CELLS)
+    assert "registers" not in model_bench.CELLS
 
 
 def test_flatten_drops_the_listed_cells_and_expands_the_rest(tmp_path):
-    (tmp_path / "top.spice").write_text(".include sram_core.spice\n.include inv.spice\nxtop a b top\n")
-    (tmp_path / "inv.spice").write_text(".subckt inv a y\n.ends\n")
+    (tmp_path / "top.spice").write_text(".include sram_core.spice\n.include clock_gate.spice\nxtop a b top\n")
+    (tmp_path / "clock_gate.spice").write_text(".subckt clock_gate a y\n.ends\n")
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\n.include top.spice\n.model t d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
     text = model_bench.flatten(deck, root=tmp_path)
     assert text.splitlines()[0] == "* title"
-    assert ".subckt inv a y" in text and "sram_core" not in text
+    assert ".subckt clock_gate a y" in text and "sram_core" not in text
     assert f"{tmp_path}/x.vvp" in text
 
 
@@ -82,11 +92,13 @@ def quiet_reads(time):
 
 
 def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
-    time = np.arange(0, figures.FIRST_EDGE + 16 * figures.PERIOD, STEP)
+    time = np.arange(0, figures.FIRST_EDGE + 20 * figures.PERIOD, STEP)
     split = figures.FIRST_EDGE + 7 * figures.PERIOD
+    end = figures.FIRST_EDGE + 18 * figures.PERIOD
 
-    # 100 uA in functional mode and 50 uA in test mode, so 1200 fJ and 600 fJ an operation
-    current = np.where(time < split, 100e-6, 50e-6)
+    # 100 uA in functional mode and 50 uA in test mode, so 1200 fJ and 600 fJ an operation, and
+    # 500 uA past the last operation, which neither mode may count
+    current = np.where(time < split, 100e-6, np.where(time < end, 50e-6, 500e-6))
     vectors = {"time": time, "clk": clock(time), "vdd": np.full_like(time, VDD), "i(vdd)": -current,
                **quiet_reads(time), **storage(time),
                figures.PRECHARGE_STRAP: np.zeros_like(time), figures.ARRAY_STRAP: np.zeros_like(time),
@@ -99,24 +111,41 @@ def test_transistor_energy_is_the_energy_per_operation_of_each_mode(tmp_path):
     assert found["undecided"] == 0 and found["errors"] == 0
 
 
-def test_precharge_fit_recovers_toggle_energy_and_capacitance():
-    toggle, capacitance = 0.5, 15.0
-    rows = [[16, 1.2 * 16 * 1.3], [16, 1.2 * 2.0], [2, 1.2 * 2.6], [16, 0.0], [16, 1.2 * 18.0]]
-    targets = [r[0] * toggle + r[1] * capacitance for r in rows]
-    assert model_bench.precharge_fit(rows, targets) == pytest.approx((toggle, capacitance), rel=1e-6)
+KINDS = ["write", "read", "write", "read", "nop", "read", "read", "read"]
+EVENTS = [[16, 1.2 * 1.3, 0], [16, 1.2 * 2.0, 0], [16, 1.2 * 1.4, 0], [16, 1.2 * 2.1, 0], [0, 0.0, 0],
+          [16, 1.2 * 2.0, 15], [2, 1.2 * 2.6, 0], [2, 1.2 * 18.0, 15]]
 
 
-def test_precharge_fit_refuses_operations_that_cannot_separate_the_two():
-    rows = [[16, 1.2], [16, 1.2], [16, 1.2]]
+def chain_and_precharge(toggle, capacitance, switch, fixed):
+    return [fixed[k] + r[0] * toggle + r[1] * capacitance + r[2] * switch for k, r in zip(KINDS, EVENTS)]
+
+
+def test_precharge_fit_recovers_gate_line_and_switch_energy():
+    targets = chain_and_precharge(7.8, 15.0, 4.8, {"write": 150.0, "read": 180.0, "nop": 0.5})
+    assert model_bench.precharge_fit(KINDS, EVENTS, targets) == pytest.approx((7.8, 15.0, 4.8), rel=1e-6)
+
+
+def test_precharge_fit_keeps_gate_and_switch_apart():
+    targets = chain_and_precharge(4.8, 15.0, 7.8, {"write": 150.0, "read": 180.0, "nop": 0.5})
+    assert model_bench.precharge_fit(KINDS, EVENTS, targets) == pytest.approx((4.8, 15.0, 7.8), rel=1e-6)
+
+
+def test_precharge_fit_refuses_operations_that_cannot_separate_the_terms():
+    functional = [[16, 1.2 * 1.3, 0], [16, 1.2 * 2.0, 0], [16, 1.2 * 1.4, 0], [16, 1.2 * 2.1, 0]]
     with pytest.raises(figures.FigureError):
-        model_bench.precharge_fit(rows, [20.0, 20.0, 20.0])
+        model_bench.precharge_fit(["write", "read", "write", "read"], functional, [400.0, 420.0, 401.0, 421.0])
 
 
 def test_precharge_fit_refuses_a_negative_capacitance():
-    rows = [[16, 10.0], [16, 20.0], [2, 5.0]]
-    targets = [8.0 - r[1] for r in rows]
+    targets = chain_and_precharge(7.8, -15.0, 4.8, {"write": 150.0, "read": 180.0, "nop": 0.5})
     with pytest.raises(figures.FigureError):
-        model_bench.precharge_fit(rows, targets)
+        model_bench.precharge_fit(KINDS, EVENTS, targets)
+
+
+def test_precharge_fit_refuses_a_missing_kind():
+    targets = chain_and_precharge(7.8, 15.0, 4.8, {"write": 150.0, "read": 180.0, "nop": 0.5})
+    with pytest.raises(figures.FigureError):
+        model_bench.precharge_fit(KINDS[:-1], EVENTS, targets)
 
 
 def lines(time, drops):

@@ -1,5 +1,7 @@
 import pathlib
 
+import pytest
+
 from scripts import bench_include, core_netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -49,3 +51,34 @@ def test_registers_start_with_q_low():
     assert "v(xdut.xregisters.xra0.slave)={0*vdd}" in text
     assert "v(xdut.xregisters.xra0.slave_b)={1*vdd}" in text
     assert "v(xdut.xregisters.xgate.latch)={0*vdd}" in text
+
+
+def definitions(path):
+    """Every subcircuit that a netlist defines through its includes, in order, a repeat kept."""
+    names = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [".include"]:
+            names += definitions(pathlib.Path(path).parent / fields[1])
+        elif fields[:1] == [".subckt"]:
+            names.append(fields[1])
+    return names
+
+
+def test_macro_netlist_defines_every_subcircuit_once():
+    names = definitions(ROOT / "spice/sram256x1.spice")
+    assert sorted(set(names)) == sorted(names)
+    assert {"sram256x1", "registers", "row_decoder", "col_mux", "sram_core", "inv", "mux_pair"} <= set(names)
+
+
+def test_definitions_keep_a_leaf_included_twice(tmp_path):
+    (tmp_path / "inv.spice").write_text(".subckt inv A Y\n.ends\n")
+    (tmp_path / "block.spice").write_text(".include inv.spice\n.subckt block A Y\n.ends\n")
+    (tmp_path / "top.spice").write_text(".include inv.spice\n.include block.spice\n")
+    assert definitions(tmp_path / "top.spice") == ["inv", "inv", "block"]
+
+
+def test_definitions_fail_on_a_missing_include(tmp_path):
+    (tmp_path / "top.spice").write_text(".include nowhere.spice\n")
+    with pytest.raises(OSError):
+        definitions(tmp_path / "top.spice")

@@ -7,6 +7,7 @@ typedef struct packed {
     logic [3:0] row;
     logic [3:0] column;
     logic [1:0] launch;
+    logic       lptest_high;
 } step_t;
 
 // background, step_count and step_at() from the sequence file
@@ -16,9 +17,13 @@ typedef struct packed {
 function automatic logic low_power(input int index);
     step_t here, next;
     int    column_step;
+    here = step_at(index);
+
+    // A step marked lptest in its sequence file keeps LPTEST high whatever the rule gives.
+    if (index < step_count && here.lptest_high)
+        return 1'b1;
     if (index + 1 >= step_count)
         return 1'b0;
-    here = step_at(index);
     next = step_at(index + 1);
     column_step = int'(next.column) - int'(here.column);
     return here.test && next.test && here.operation != nop && next.operation != nop

@@ -5,8 +5,8 @@
 .include build/bench/background_zero.spice
 .model tester d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/model_compare.vvp"] delay=500p
 
-* 2 x 7 accesses from edge 1, energy counted from edge 1 to edge 15
-.tran 0.5n 148n uic
+* 7 and 11 accesses from edge 1, energy counted from edge 1 to edge 19
+.tran 0.5n 188n uic
 
 .control
 set filetype=binary

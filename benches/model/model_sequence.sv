@@ -1,16 +1,17 @@
 `timescale 1ns / 1ps
 
 module model_sequence #(
-    parameter real access_ns = 1.680,
+    parameter real access_ns = 1.683,
     parameter real vdd = 1.2,
-    parameter real read_fj = 659.5,
-    parameter real write_fj = 686.4,
-    parameter real nop_fj = 50.0,
-    parameter real toggle_fj = 0.162,
-    parameter real line_ff = 15.85,
-    parameter real pulse_drop_v = 1.224,
-    parameter real selected_drop_v = 0.878,
-    parameter real opposite_drop_v = 0.104
+    parameter real read_fj = 546.1,
+    parameter real write_fj = 560.3,
+    parameter real nop_fj = 50.3,
+    parameter real toggle_fj = 4.615,
+    parameter real switch_fj = 4.764,
+    parameter real line_ff = 16.66,
+    parameter real pulse_drop_v = 1.225,
+    parameter real selected_drop_v = 0.879,
+    parameter real opposite_drop_v = 0.105
 );
 
     `include "sequence_steps.svh"
@@ -22,7 +23,7 @@ module model_sequence #(
 
     sram256x1_model #(
         .access_ns(access_ns), .vdd(vdd), .read_fj(read_fj), .write_fj(write_fj), .nop_fj(nop_fj),
-        .toggle_fj(toggle_fj), .line_ff(line_ff), .pulse_drop_v(pulse_drop_v),
+        .toggle_fj(toggle_fj), .switch_fj(switch_fj), .line_ff(line_ff), .pulse_drop_v(pulse_drop_v),
         .selected_drop_v(selected_drop_v), .opposite_drop_v(opposite_drop_v)
     ) dut (
         .CLK(clk), .CE(ce), .WE(we), .A(address), .D(d), .LPTEST(lptest), .Q(q)
