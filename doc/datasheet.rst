@@ -218,17 +218,41 @@ tt_1p20V_25C parameters, in the record of `make march-model` given in the README
      - Functional mode
      - Test mode
    * - Energy per read
-     - 1051 fJ
-     - 744 fJ
+     - 1029 fJ
+     - 666 fJ
    * - Energy per write
-     - 1084 fJ
-     - 794 fJ
+     - 1050 fJ
+     - 694 fJ
    * - Energy per operation
-     - 1067 fJ
-     - 769 fJ (72.1%)
+     - 1038 fJ
+     - 680 fJ (65.5%)
 
-The whole-array record shares less than the row element above, because its w0 and r0 elements
-open each word line once per word.
+The March benches run the BIST's March C- over words 12 to 19 at every corner, across the row
+change after word 15, and give the energy an operation of its 80 accesses in each mode. Test mode
+draws a larger share there than over a whole row, because the row changes after four words and
+every row change restores all sixteen columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - March C- over words 12 to 19
+     - Functional mode
+     - Test mode
+   * - tt_1p20V_25C
+     - 1039 fJ
+     - 742 fJ (71.4%)
+   * - ss_1p08V_m40C
+     - 821 fJ
+     - 580 fJ (70.6%)
+   * - ff_1p32V_105C
+     - 1338 fJ
+     - 991 fJ (74.1%)
+   * - sf_1p08V_m40C
+     - 825 fJ
+     - 587 fJ (71.1%)
+   * - fs_1p08V_105C
+     - 849 fJ
+     - 609 fJ (71.8%)
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +309,8 @@ To enter test mode, drive LPTEST high on the first access of a row walk. To leav
 low on the last access, which restores every column before the next access.
 
 A no-operation cycle is always safe. The macro gates the registered LPTEST with the registered CE,
-so a cycle with CE low precharges every column whatever LPTEST is.
+so a cycle with CE low precharges every column whatever LPTEST is. rw_pattern holds LPTEST high
+into a no-operation cycle and then changes row onto a column that floated, at every corner.
 
 When the rules are broken, a word line of a new row opens onto bit lines that an earlier row
 discharged. A line at VSS on the side of a cell that holds 1 can write that cell, so data in the
@@ -342,9 +367,10 @@ The timed model
 ---------------
 
 rtl/sram256x1_model.sv has the macro's pins. Its parameters set one corner: the access time, the
-energy outside the precharge row of a read, a write and a no-operation cycle, the precharge energy
-of each column and the capacitance and swing of its bit lines. It keeps the voltage of every bit line and adds the
-energy of each operation from these events. Its defaults are the tt_1p20V_25C parameters printed by
+fixed energy of a read, a write and a no-operation cycle, the energy of a column's PCHB gate rising
+and of its changing driver between PRB and the column's own gate, and the capacitance and swing of
+the bit lines. It keeps the voltage of every bit line and adds the energy of each operation from
+these events. Its defaults are the tt_1p20V_25C parameters printed by
 the model bench. The same bench prints the parameters of every other corner.
 
 The model counts three kinds of rule violation: a word line opened onto lines that an earlier row
@@ -352,5 +378,8 @@ left discharged (LPTEST rule), a word line opened onto lines that floated longer
 clock period allows, and an input change inside the setup or hold window. Each one makes the cells
 or the read data at risk unknown.
 
-The model's energy per operation lies within 4% of the transistors at all five corners, against the
-15% that the specification allows, as the README's results give by corner.
+Over the model bench's comparison walk, the model's energy per operation lies within 4.8% of the
+transistors in functional mode and within 2.1% in test mode at all five corners, against the 15% that
+the specification allows, as the README's results give by corner. It reads low in both modes. Its
+fixed energies are characterised at one address and carry no address change, which the walk makes
+on every word.

@@ -213,3 +213,44 @@ the three cases built so far, recorded in the README.
      - No change may raise CI's CPU minutes by more than 10%, and the README keeps the CPU minutes of
        every bench from each clean-clone CI run.
      - The README's table of CPU minutes.
+
+Review of the landed design
+---------------------------
+
+The design of commit ad295a2 was read again with the energy and March runs of its CI run. The
+figures below come from the design runs named in the README's section Timed model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The model charged every column's PCHB gate in the fixed energies of a read and a write, which
+       were characterised in functional mode, so it put 774.4 fJ an operation on the energy bench's
+       test-mode element against 684.5 fJ on the transistors, and the datasheet's full-array ratio
+       of 72.1% came from it.
+     - Serious
+     - Each column whose precharge was on carries its own gate charge, fitted to the chain and
+       precharge groups together, and a gate changing driver carries a charge of its own. The model
+       gives 685.2 fJ on the same element.
+     - The model rows at every corner, whose comparison walk in test mode lets columns float
+       through five pulses; make model-energy and make march-window at tt_1p20V_25C.
+   * - R19
+     - The datasheet states that a no-operation cycle is safe whatever LPTEST is, but every bench
+       lowered LPTEST before a no-operation cycle.
+     - Serious
+     - The sequence files can hold LPTEST high into a no-operation cycle, and rw_pattern does so
+       before a row change onto a column that floated and holds the opposite value.
+     - function_corners, rw_pattern at every corner.
+   * - R20
+     - Each level of spice/ included the leaf netlists again, so ngspice reported 18 redefinitions
+       in a macro run and would keep the first copy of a leaf that had changed.
+     - Minor
+     - spice/sram256x1.spice includes every leaf once and the blocks include none. The copies that
+       signoff writes for its listed cells remain, in the pending row tool_leaf_copies.
+     - tests/test_netlists.py.

@@ -216,3 +216,35 @@ with a time step too small, although the shunt of benches/include/solver.spice w
 same deck run to 390 ns stopped at the same point under the trapezoidal rule and ran through under
 gear integration, in 589 s against 429 s. The macro decks now integrate with gear, which the kit's
 notes also advise for SG13G2's MOS.
+
+Test-mode gate charge in the model's fixed energies
+---------------------------------------------------
+
+The model put 774.4 fJ an operation on the energy bench's test-mode element, 13% above the
+transistors' 684.5 fJ, and 809.3 fJ on the March benches' window against 742.1 fJ (make model-energy
+and make march-window on the model of commit ad295a2, the transistors from the CI run named in the
+README at tt_1p20V_25C). PRB charges each column's PCHB gate through the column's transmission gates
+from the chain group's strap. The characterisation fitted the gate energy to the precharge row's
+strap alone, found 0.18 fJ a column, and left the rest in read_fj and write_fj, which were taken in
+functional mode with all sixteen gates switching. The model now charges each column whose precharge
+was on with its own gate energy, fitted to the chain and precharge groups together, and gives 685.2
+fJ and 743.3 fJ on the same two sequences.
+
+Leaf netlists included at every level
+-------------------------------------
+
+registers.spice, row_decoder.spice and col_mux.spice each included the leaf netlists that they use,
+and the top level included them again, so a macro run redefined leaf subcircuits 18 times and
+ngspice kept the first copy of each. The blocks now include no leaf, and spice/sram256x1.spice
+includes each leaf once. The 6 redefinitions left in a macro run come from the copies that signoff
+writes into its own cells.spice.
+
+March window counted from the BIST's start cycle
+------------------------------------------------
+
+The first energy figures of the March benches counted the 80 cycles from the first clock edge. The
+BIST starts at that edge and the second edge captures its first access, so the window took in the
+start cycle and left out the last access, and the CI run of commit 6d7b836 printed 1026.5 and 730.0
+fJ an operation at tt_1p20V_25C. The word lines of that run open after edges 2 to 81, which placed
+the window. scripts/figures.py now counts from the second edge, and the same waveforms give 1038.8
+and 742.1 fJ.

@@ -31,8 +31,10 @@ ENERGY_OPERATIONS = 33
 ENERGY_NOP_SETTLE = 1
 ENERGY_NOPS = 3
 
-# the March benches: March C- over the BIST's window of eight words, 80 accesses from edge 1
+# The March benches run March C- over the BIST's window of eight words, 80 accesses. The BIST
+# starts at the first edge, so the second edge captures its first access.
 MARCH_ACCESSES = 80
+MARCH_FIRST_ACCESS = 2
 
 # check and expect are sampled this long before the strobe edge, where they are settled
 SAMPLE_AHEAD = 0.2e-9
@@ -264,7 +266,8 @@ def energy_figures(vectors, edges):
 
 def march_energy(vectors, edges):
     """Energy an operation over the BIST's March C- window, fJ, whole and of the precharge row."""
-    parts = energies(vectors, capture(edges, 1), capture(edges, 1 + MARCH_ACCESSES))
+    first = capture(edges, MARCH_FIRST_ACCESS)
+    parts = energies(vectors, first, capture(edges, MARCH_FIRST_ACCESS + MARCH_ACCESSES))
     return {"energy_fj": parts["total"] / MARCH_ACCESSES * 1e15,
             "precharge_fj": parts["precharge"] / MARCH_ACCESSES * 1e15}
 

@@ -162,9 +162,9 @@ def test_march_energy_counts_the_eighty_accesses_alone(tmp_path, monkeypatch):
     monkeypatch.setattr(figures, "MARCH_ACCESSES", 4)
     time = timeline(7)
 
-    # 2 pC in each of the four accesses from the first edge, and 9 pC before it and after the fourth
-    # access, which are not counted
-    charge = {0: 2, 1: 2, 2: 2, 3: 2, 4: 9}
+    # 2 pC in each of the four accesses from the second edge, and 9 pC before the first edge, in the
+    # BIST's start cycle and after the fourth access, which are not counted
+    charge = {0: 9, 1: 2, 2: 2, 3: 2, 4: 2, 5: 9}
     total = np.zeros_like(time)
     total[(time >= 1e-9) & (time < 2e-9)] = 9e-12 / 1e-9 * 1e3
     for n, coulombs in charge.items():

@@ -34,8 +34,8 @@ module march_window;
 
     int failures = 0;
 
-    // energy of the accesses alone, as the transistor benches count edges 1 to 81; the model adds an
-    // access's energy at its edge, so each half cycle's change is read at the falling edge
+    // Energy of the 80 accesses alone, as the transistor benches count it. The model adds an
+    // access's energy at its edge, so each half cycle's change is read at the falling edge.
     int   accesses;
     real  energy, last_total = 0.0;
     logic captured = 1'b0;

@@ -46,8 +46,8 @@ schematic. A blank cell is a corner that the row does not name.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|---|
-| function_typical: read errors of rw_pattern | 0 | 0 of 19 reads, met |  |  |  |  |
-| function_corners: read errors of rw_pattern | 0 | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met | 0 of 19, met |
+| function_typical: read errors of rw_pattern | 0 | 0 of 21 reads, met |  |  |  |  |
+| function_corners: read errors of rw_pattern | 0 | 0 of 21, met | 0 of 21, met | 0 of 21, met | 0 of 21, met | 0 of 21, met |
 | function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 77 mV, smallest cell node difference after a write 1015 mV |  |
 | march_functional: read errors of March C- | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
 | march_test_mode: read errors of March C- in test mode | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
@@ -60,8 +60,8 @@ schematic. A blank cell is a corner that the row does not name.
 | standby_leakage: array current | at most 1 uA |  |  | 0.732 uA, met |  |  |
 | functional_power at 100 MHz | at most 0.15 mW | 0.116 mW, met |  |  |  |  |
 | test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
-| model_energy_functional: model against transistors, functional mode | within 15% | 2.42%, met | 2.31%, met | 2.49%, met | 2.24%, met | 2.41%, met |
-| model_energy_test: model against transistors, test mode | within 15% | 3.47%, met | 3.63%, met | 2.21%, met | 3.66%, met | 3.25%, met |
+| model_energy_functional: model against transistors, functional mode | within 15% | 4.51%, met | 4.28%, met | 4.71%, met | 4.26%, met | 4.48%, met |
+| model_energy_test: model against transistors, test mode | within 15% | 1.56%, met | 1.50%, met | 2.08%, met | 1.47%, met | 1.53%, met |
 | bist_bench: failed checks of the BIST bench around the model | 0 | 0, met |  |  |  |  |
 | bist_reset: BIST outputs unknown after reset | 0 | 0, met |  |  |  |  |
 | bist_routing: router violations of the BIST | 0 | 0, met |  |  |  |  |
@@ -94,6 +94,12 @@ macro run.
 The benches launch each access 1.0 ns after the previous edge, or at 0.3 ns before its edge (the
 setup time used by the benches) or 0.2 ns after the previous edge (the hold time), as the sequence
 in tests/cases says. Those are the setup and hold times that the datasheet will state.
+
+rw_pattern ends with a test-mode walk of row 7 whose last read keeps LPTEST high into a no-operation
+cycle, as a BIST that pauses between two test-mode accesses would hold it. The next access changes
+row at the setup time and reads column 10 of row 6, which holds 0. Column 10 floated through the
+three word-line pulses of row 7, which holds 1 there, so without the no-operation cycle's precharge
+row 6 would open onto a line near VSS on the side of its cell's 1.
 
 ## Periphery energy
 
@@ -145,6 +151,35 @@ short design sequence.
 energy_ratio_stretch stays pending at 64.7% after these attempts. For 60% the periphery that both
 modes share would have to fall by another 116 fJ an operation, while the clock group (161 fJ in test mode) and the PR and
 PRB lines are near the floors that their loads set.
+
+### The read window
+
+The word line of a read stays open from 2d to 7d of the delay chain, while SAE fires at 6d, so every
+open column's line on its cell's 0 side keeps falling after the data has been sensed. In the access
+runs of the CI run named under Simulation time, read from their saved waveforms at VDD/2, the word
+line of a read of row 15 rises 1.08 ns after the clock edge at tt_1p20V_25C, SAE fires at 1.42 ns
+and the word line falls at 2.02 ns. The lines therefore keep falling for 0.60 ns after the data is
+sensed, and for 0.92 ns at ss_1p08V_m40C, on the extracted core.
+
+Step 3 of the cuts closed the read window as SAE fired, with SAEB as a third input of the window
+gate (a 3-input NAND, 0.6 um PMOS and 1.5 um NMOS, in place of the 2-input window gate). A design
+run of the energy bench at tt_1p20V_25C with that change, on the extracted core, is set against the
+energy run of the CI run of commit 8d96ba5, whose circuit it otherwise shares.
+
+| Group | Window to 7d, functional | Window to 7d, test | Closed by SAEB, functional | Closed by SAEB, test |
+|---|---|---|---|---|
+| precharge row | 377.1 fJ | 109.9 fJ | 375.8 fJ | 109.1 fJ |
+| chain | 289.5 fJ | 188.2 fJ | 294.0 fJ | 192.7 fJ |
+| row | 125.2 fJ | 121.7 fJ | 129.8 fJ | 126.3 fJ |
+| whole macro | 1057.9 fJ | 684.5 fJ (64.7%) | 1063.7 fJ | 690.6 fJ (64.9%) |
+
+The shorter window saved 1.3 fJ an operation in the precharge row in functional mode and 0.8 fJ in
+test mode. The 3-input gate and its load on SAEB cost 4.6 fJ in the row group and 4.5 fJ in the
+chain group in both modes, so both modes drew more, and the access time at tt_1p20V_25C grew from
+1.68 ns to 1.78 ns (step 3 of the cuts). A shorter window saves restore charge in all sixteen
+columns after a functional read, but only in the three columns that test mode restores, so a window
+that cost nothing elsewhere would lower functional energy more than test-mode energy and raise
+energy_ratio. The window stays at 2d to 7d, and the pending row read_swing keeps these figures.
 
 ### No-operation cycle and idle power
 
@@ -258,9 +293,21 @@ on the rising clock edge, drives Q the access time after the edge of a read and 
 It keeps the voltage of both bit lines of every column and whether the column is precharged or
 floating, and since when. Each access drains the line on each cell's 0 side of the open row, the
 selected column by the read swing and the others by one word-line pulse, and its precharge phase
-restores every column, or in test mode only the selected column and its neighbours. The energy of
-an operation is the periphery's fixed energy of a read, a write or a no-operation cycle, plus each
-restored column's PCHB pulse and the charge that brings its lines back to VDD.
+restores every column, or in test mode only the selected column and its neighbours.
+
+The energy of an operation is
+
+```
+E = E_kind + toggle_fj * N_risen + switch_fj * N_switched + vdd * line_ff * sum(dV_BL + dV_BLB)
+```
+
+E_kind is the fixed energy of a read, a write or a no-operation cycle (read_fj, write_fj or
+nop_fj). N_risen counts the columns whose PCHB gate rises as the access starts, which are the
+columns that were precharged before it. PRB raises that gate through the column's transmission
+gates from the chain group's strap, and in test mode the column's own gate raises it from the
+precharge row's strap. The model charges toggle_fj whichever drives it. N_switched counts the columns
+whose PCHB gate passes from PRB to the column's own gate or back, as LPR or the selection changes.
+The sum runs over the restored columns, dV being how far each line fell since it was last restored.
 
 Floating lines settle through a pause as test_pause found at ff_1p32V_105C: over 2 us the line on
 the column's majority-0 side falls to 35% of VDD and the other rises to 98%. A word line opened onto
@@ -271,50 +318,83 @@ window loses that access and counts a timing violation.
 
 The model bench (scripts/model_bench.py, bench model) runs at each corner through the corner's
 models and netlists, with the core extracted. A characterisation run of the macro on row 5
-(tests/cases/model_characterise.seq) gives the parameters: the energy outside the precharge row
-(periphery and cells) of a write, a read and a no-operation cycle, the toggle energy and line capacitance fitted to the precharge row's
-energy against the charge that it restored, the swing of one pulse on each line and the access time.
-The model and a second macro run then walk up(r0,w1) over the last three words of a row and across
-the row change, seven operations in each mode (tests/cases/model_compare.seq). The figures are from the CI run
-named under Simulation time.
+(tests/cases/model_characterise.seq) gives the parameters. toggle_fj, switch_fj and line_ff are
+fitted by least squares to the energy that the chain and precharge groups draw in each operation,
+against N_risen, N_switched and vdd times the volts restored, with a constant of its own for each
+kind of operation. The fixed energies are each operation's whole energy less these three terms. The
+run also gives the swing of one pulse on each line and the access time. The model and a second
+macro run then walk up(r0,w1) across a row change (tests/cases/model_compare.seq): three words and
+the next row's first read in functional mode, seven operations, and five words and the next row's
+first read in test mode, eleven operations, so that the columns behind the test-mode walk float
+through several pulses. The figures are from the CI run named under Simulation time.
 
 | Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|
 | access_ns | 1.682 | 2.347 | 1.436 | 1.853 | 2.339 |
-| read_fj, outside the precharge row | 657.5 | 513.8 | 867.1 | 519.4 | 540.6 |
-| write_fj, outside the precharge row | 685.8 | 532.7 | 914.3 | 546.3 | 558.6 |
-| nop_fj, outside the precharge row | 49.9 | 39.2 | 84.2 | 40.0 | 43.6 |
-| toggle_fj, a column's PCHB pulse | 0.180 | 0.117 | 0.430 | 0.123 | 0.198 |
-| line_ff, bit-line capacitance | 15.69 | 15.76 | 15.60 | 15.57 | 15.75 |
+| read_fj, fixed energy of a read | 546.1 | 424.4 | 733.1 | 428.0 | 452.1 |
+| write_fj, fixed energy of a write | 560.3 | 434.1 | 766.5 | 447.0 | 459.0 |
+| nop_fj, fixed energy of a no-operation cycle | 50.3 | 39.4 | 88.5 | 40.3 | 45.0 |
+| toggle_fj, a column's PCHB gate rising | 4.615 | 3.846 | 5.255 | 3.835 | 3.736 |
+| switch_fj, a column's PCHB gate changing driver | 4.764 | 3.687 | 6.398 | 3.743 | 3.892 |
+| line_ff, bit-line capacitance | 16.66 | 16.60 | 16.65 | 16.48 | 16.67 |
 | pulse_drop_v, one pulse on a line | 1.225 | 1.103 | 1.343 | 1.097 | 1.103 |
 | selected_drop_v, read swing of the selected line | 0.879 | 0.781 | 1.076 | 0.720 | 0.842 |
 | opposite_drop_v, the cell's 1-side line | 0.105 | 0.090 | 0.121 | 0.090 | 0.093 |
-| Model, functional, fJ an operation | 1060.3 | 838.0 | 1363.7 | 842.6 | 866.7 |
+| Model, functional, fJ an operation | 1037.6 | 821.1 | 1332.6 | 825.3 | 848.4 |
 | Transistors, functional | 1086.6 | 857.8 | 1398.5 | 861.9 | 888.1 |
-| Model, test mode | 845.2 | 663.4 | 1103.0 | 670.1 | 691.4 |
-| Transistors, test mode | 816.9 | 640.2 | 1079.2 | 646.4 | 669.7 |
+| Model, test mode | 747.3 | 584.9 | 987.6 | 591.2 | 613.2 |
+| Transistors, test mode | 759.2 | 593.8 | 1008.6 | 600.0 | 622.7 |
 
 The no-operation cycle of the characterisation follows a read and includes the CE register and the
 clock gate turning off, so nop_fj is larger than the settled cycles of the energy bench.
 One pulse takes a floating line from VDD to within 30 mV of VSS at every corner, so the model drains
-a line by one pulse's drop and no further. The fixed energies include the inputs' own toggling in
-the characterisation run, which differs from that of the comparison sequence, and test mode's error
-is the larger because its restores are fewer and larger.
+a line by one pulse's drop and no further.
+
+The characterisation holds one address through its functional operations, so the fixed energies
+carry no address change. The comparison walk changes column on every word, which cost the column
+group 34 to 59 fJ an operation in the transistor run of the design run below, and the row group
+about 32 fJ more on the row change. The model leaves this out and reads low in both modes.
+
+### Design run of the model
+
+The defaults of rtl/sram256x1_model.sv are the parameters that the model bench printed at
+tt_1p20V_25C in a design run on the committed periphery with the extracted core (`signoff sim
+signoff/sram256x1.toml model --corner tt_1p20V_25C`). `make model-energy` runs the model with these
+defaults over the energy bench's element, up(r0,w1) across row 3 in functional mode and across row 9
+in test mode (tests/cases/energy.seq without its no-operation cycles). `make march-window` runs the
+BIST on the model over the March benches' window of words 12 to 19 and counts the energy of its 80
+accesses a mode as the benches do. The transistor figures are those of the same sequences in the CI
+run named under Simulation time, at tt_1p20V_25C with the extracted core.
+
+| Sequence | Mode | Model | Transistors | Model error |
+|---|---|---|---|---|
+| energy bench's element | functional | 1038.9 fJ | 1057.9 fJ | -1.8% |
+| energy bench's element | test | 685.2 fJ (66.0%) | 684.5 fJ (64.7%) | +0.1% |
+| March benches' window | functional | 1039.2 fJ | 1038.8 fJ | +0.04% |
+| March benches' window | test | 743.3 fJ (71.5%) | 742.1 fJ (71.4%) | +0.2% |
+| model bench's comparison walk | functional | 1037.6 fJ | 1086.6 fJ | -4.5% |
+| model bench's comparison walk | test | 747.3 fJ (72.0%) | 759.2 fJ (69.9%) | -1.6% |
+
+The comparison walk's figures are the same in the design run and in the CI run. Before each column
+carried its own gate energy, the model of commit ad295a2 with its defaults gave 1066.8 and 774.4 fJ
+(72.6%) over the energy bench's element and 1067.3 and 809.3 fJ over the March benches' window, test
+mode 13% and 9% above the transistors (doc/failures.rst).
 
 ## March C- on the model
 
 `make march-model` runs the BIST (rtl/mbist.sv) on the whole array in each mode against the model
 with its tt_1p20V_25C defaults, 2,560 accesses a mode, from an array of zeros. The record below is
-from a run on the defaults characterised from the committed periphery.
+from a run on the defaults of the design run named in the section Timed model.
 
 | Mode | Read errors | LPTEST violations | Floating-line violations | Timing violations | Reads | Writes | No-ops | Energy per operation | Per read | Per write |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Functional | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 1066.5 fJ | 1050.8 fJ | 1083.8 fJ |
-| Test | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 768.8 fJ | 744.4 fJ | 794.4 fJ |
+| Functional | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 1038.4 fJ | 1028.9 fJ | 1049.5 fJ |
+| Test | 0 | 0 | 0 | 0 | 1280 | 1280 | 2 | 679.9 fJ | 666.4 fJ | 694.4 fJ |
 
-Test mode draws 72.1% of the functional energy over the whole March C-, against 64.7% on the
-transistors over up(r0,w1) across a row. The w0 and r0 elements open each word line for one
-operation a word rather than two, so the fixed periphery weighs more.
+Test mode draws 65.5% of the functional energy over the whole March C-. The March benches' window of
+words 12 to 19 changes row after four words, and every row change restores all sixteen columns, so
+test mode draws more of the functional energy there, 71.5% on the model and 71.4% on the
+transistors at tt_1p20V_25C (section Timed model).
 
 ## BIST
 
@@ -379,11 +459,12 @@ at ss_1p08V_m40C.
 
 Two budgets of the plan are missed on the macro, none of them a row of the specification. The word
 line reached 50% 1.30 ns after the clock edge at ss_1p08V_m40C against 1.1 ns, on the periphery
-before the clock gate (access in the CI run of commit 10d0a8e), and was not measured again. The
-clock gate and the extra predecode stage make it later still, while the access time there is
-2.35 ns in the CI run of commit 8d96ba5. The periphery, everything outside the core's two straps,
-draws more than the 250 fJ an operation budgeted for it, as the section Periphery energy gives. The core's
-standby leakage now meets its 0.8 uA budget.
+before the clock gate (access in the CI run of commit 10d0a8e). With the clock gate and the extra
+predecode stage it reaches 50% at 1.57 ns, read from the waveforms of the access run at
+ss_1p08V_m40C in the CI run named under Simulation time, where the access time is 2.35 ns. The
+periphery, everything outside the core's two straps, draws more than the 250 fJ an operation
+budgeted for it, as the section Periphery energy gives. The core's standby leakage now meets its
+0.8 uA budget.
 
 ## Tools
 
@@ -402,6 +483,8 @@ that everything failing is listed in signoff/pending, which the test command pri
 | `make layout` | Draws the core into build/layout/sram_core.gds |
 | `make bist` | Runs the BIST bench around the model and the reset test in Icarus |
 | `make march-model` | Runs the full-array March C- on the model in both modes and prints its record |
+| `make march-window` | Runs the model on the March benches' window of words 12 to 19 in both modes and prints each mode's energy an operation |
+| `make model-energy` | Runs the model over the energy bench's up(r0,w1) element in both modes, without its no-operation cycles |
 | `make flow` | Takes the BIST through the kit's OpenROAD flow into build/flow |
 | `python3 scripts/datasheet_plots.py` | Draws the datasheet's plots from the last `signoff run` of signoff/sram256x1.toml |
 
