@@ -370,8 +370,8 @@ rtl/sram256x1_model.sv has the macro's pins. Its parameters set one corner: the 
 fixed energy of a read, a write and a no-operation cycle, the energy of a column's PCHB gate rising
 and of its changing driver between PRB and the column's own gate, and the capacitance and swing of
 the bit lines. It keeps the voltage of every bit line and adds the energy of each operation from
-these events. Its defaults are the tt_1p20V_25C parameters printed by
-the model bench. The same bench prints the parameters of every other corner.
+these events. Its defaults are the tt_1p20V_25C parameters printed by the model bench. The same
+bench prints the parameters of every other corner.
 
 The model counts three kinds of rule violation: a word line opened onto lines that an earlier row
 left discharged (LPTEST rule), a word line opened onto lines that floated longer than the test-mode

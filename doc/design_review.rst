@@ -217,8 +217,9 @@ the three cases built so far, recorded in the README.
 Review of the landed design
 ---------------------------
 
-The design of commit ad295a2 was read again with the energy and March runs of its CI run. The
-figures below come from the design runs named in the README's section Timed model.
+The design of commit ad295a2 was read again with the energy and March runs of the CI run of commit
+8d96ba5, whose circuits it shares. The figures below come from the design runs named in the
+README's section Timed model.
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +239,8 @@ figures below come from the design runs named in the README's section Timed mode
      - Each column whose precharge was on carries its own gate charge, fitted to the chain and
        precharge groups together, and a gate changing driver carries a charge of its own. The model
        gives 685.2 fJ on the same element.
-     - The model rows at every corner, whose comparison walk in test mode lets columns float
-       through five pulses; make model-energy and make march-window at tt_1p20V_25C.
+     - The model rows at every corner, whose test-mode comparison walk of five words lets columns
+       float through several pulses; make model-energy and make march-window at tt_1p20V_25C.
    * - R19
      - The datasheet states that a no-operation cycle is safe whatever LPTEST is, but every bench
        lowered LPTEST before a no-operation cycle.

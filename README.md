@@ -301,13 +301,13 @@ The energy of an operation is
 E = E_kind + toggle_fj * N_risen + switch_fj * N_switched + vdd * line_ff * sum(dV_BL + dV_BLB)
 ```
 
-E_kind is the fixed energy of a read, a write or a no-operation cycle (read_fj, write_fj or
-nop_fj). N_risen counts the columns whose PCHB gate rises as the access starts, which are the
-columns that were precharged before it. PRB raises that gate through the column's transmission
-gates from the chain group's strap, and in test mode the column's own gate raises it from the
-precharge row's strap. The model charges toggle_fj whichever drives it. N_switched counts the columns
-whose PCHB gate passes from PRB to the column's own gate or back, as LPR or the selection changes.
-The sum runs over the restored columns, dV being how far each line fell since it was last restored.
+E_kind is the fixed energy of a read, a write or a no-operation cycle (read_fj, write_fj or nop_fj).
+N_risen counts the columns whose PCHB gate rises as the access starts, which are the columns that
+were precharged before it. PRB raises that gate through the column's transmission gates from the
+chain group's strap, and in test mode the column's own gate raises it from the precharge row's
+strap. The model charges toggle_fj whichever drives it. N_switched counts the columns whose PCHB
+gate passes from PRB to the column's own gate or back, as LPR or the selection changes. The sum runs
+over the restored columns, dV being how far each line fell since it was last restored.
 
 Floating lines settle through a pause as test_pause found at ff_1p32V_105C: over 2 us the line on
 the column's majority-0 side falls to 35% of VDD and the other rises to 98%. A word line opened onto
@@ -393,8 +393,8 @@ from a run on the defaults of the design run named in the section Timed model.
 
 Test mode draws 65.5% of the functional energy over the whole March C-. The March benches' window of
 words 12 to 19 changes row after four words, and every row change restores all sixteen columns, so
-test mode draws more of the functional energy there, 71.5% on the model and 71.4% on the
-transistors at tt_1p20V_25C (section Timed model).
+test mode draws more of the functional energy there, 71.5% on the model and 71.4% on the transistors
+at tt_1p20V_25C (section Timed model).
 
 ## BIST
 
@@ -494,32 +494,41 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 The extracted core adds 1136 fF of wiring capacitance to the macro. Each run is one ngspice thread,
 and the macro decks integrate with gear. The table gives the CPU time of each bench in the
-clean-clone CI run of commit 8d96ba5 on eight cores, taken from the times at which signoff wrote
-each run's deck and its last output.
+clean-clone CI run of commit 882966f on eight cores, and in a clean-clone CI run of commit ad295a2
+made on the same machine just before it, taken from the times at which signoff wrote each run's
+deck and its last output.
 
-| Bench | Runs | Longest run | CPU minutes |
-|---|---|---|---|
-| march_test | 5 | 22.9 min | 109.2 |
-| march_func | 5 | 23.2 min | 108.2 |
-| rw_mismatch | 20 | 1.8 min | 34.0 |
-| rw_pattern | 5 | 7.1 min | 33.8 |
-| model | 5 | 6.7 min | 31.0 |
-| energy | 1 | 18.1 min | 18.1 |
-| access | 6 | 2.4 min | 12.6 |
-| test_pause | 1 | 8.2 min | 8.2 |
-| power | 1 | 5.6 min | 5.6 |
-| core_split (signoff/sram_core.toml) | 5 | 0.7 min | 3.3 |
-| flow | 1 | 3.0 min | 3.0 |
-| snm | 250 | under 0.1 min | 1.8 |
-| leakage | 1 | 1.3 min | 1.3 |
-| bist | 1 | 0.1 min | 0.1 |
+| Bench | Runs | Longest run | CPU minutes | CPU minutes, commit ad295a2 |
+|---|---|---|---|---|
+| march_test | 5 | 24.7 min | 115.8 | 114.4 |
+| march_func | 5 | 24.3 min | 114.4 | 115.3 |
+| rw_pattern | 5 | 8.1 min | 38.9 | 35.6 |
+| model | 5 | 7.9 min | 37.7 | 34.0 |
+| rw_mismatch | 20 | 1.8 min | 34.6 | 35.8 |
+| energy | 1 | 18.8 min | 18.8 | 18.9 |
+| access | 6 | 2.3 min | 12.7 | 12.6 |
+| test_pause | 1 | 7.7 min | 7.7 | 7.6 |
+| power | 1 | 6.1 min | 6.1 | 6.3 |
+| core_split (signoff/sram_core.toml) | 5 | 0.8 min | 3.8 | 4.7 |
+| flow | 1 | 2.7 min | 2.7 | 2.8 |
+| snm | 250 | under 0.1 min | 1.8 | 1.8 |
+| leakage | 1 | 1.4 min | 1.4 | 1.5 |
+| bist | 1 | 0.1 min | 0.1 | 0.1 |
 
-The spec check of signoff/sram256x1.toml took 3069 s and its faults check 1125 s, most of it the
-energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 70 min 54 s on eight
-cores and 397 CPU minutes (user and system time of the run), against 413 CPU minutes for commit
-6e4d435, and ended in SIGNOFF PASS for both signoff/sram_core.toml and signoff/sram256x1.toml, with
-every faults check passing. A machine with two cores would need about 200 minutes, more than CI's
-120, so that item stays open in signoff/pending. Every listed case is kept.
+rw_pattern grew from 24 to 27 steps and the model bench's comparison walk from 14 to 18
+operations. The spec check of signoff/sram256x1.toml took 3234 s and its faults check 1112 s, most
+of it the energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 73 min 32 s
+on eight cores and 421.8 CPU minutes (user and system time of the run), against 73 min 1 s and
+413.6 CPU minutes for commit ad295a2 on the same machine, 2.0% more. It ended in SIGNOFF PASS for
+both signoff/sram_core.toml and signoff/sram256x1.toml, with every faults check passing. The run of
+commit 8d96ba5, the same circuits as ad295a2, took 397 CPU minutes on the machine of an earlier
+session, where the march benches ran about 6% faster. A machine with two cores would need about 215
+minutes, more than CI's 120, so that item stays open in signoff/pending. Every listed case is kept.
+
+A clean-clone run of commit 6d7b836, which printed the March benches' energy one edge early
+(doc/failures.rst) and otherwise ran the same simulations, took 75 min 7 s and 430.1 CPU minutes on
+the same machine, with SIGNOFF PASS for both configurations. Its figures differ from those of commit
+882966f only in the March energies.
 
 An earlier clean-clone run of commit 4d70819, with the trapezoidal rule, took 52 min 34 s and 297
 CPU minutes and stopped march_test at tt_1p20V_25C, as doc/failures.rst records. Gear costs about a
