@@ -30,13 +30,15 @@ jobs ?= $(shell nproc)
 typical: all
 	signoff sim signoff/sram256x1.toml $(typical_benches) --corner tt_1p20V_25C -j $(jobs)
 
-# unit tests, the project's LU.b and wide-metal rules on the core, then the whole sign-off run of
-# the core and of the macro; only a last line of SIGNOFF PASS is signed off
+drawn := sram_core col_periphery sense_write
+
+# unit tests, the project's LU.b and wide-metal rules on each drawn block, then the whole sign-off
+# run of each drawn block and of the macro; only a last line of SIGNOFF PASS is signed off
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) test-rtl
-	python3 scripts/layout_rules.py build/layout/sram_core.gds --top sram_core
-	signoff run signoff/sram_core.toml
+	for block in $(drawn); do python3 scripts/layout_rules.py build/layout/$$block.gds --top $$block || exit 1; done
+	for block in $(drawn); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/sram256x1.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -11,7 +11,7 @@ T {latch on EN, open while CLK is low, so EN cannot change while GCLK is high} -
 T {keeper clocked at minimum size, as in the registers} 560 280 0 0 0.2 0.2 {}
 T {GCLK = CLK and latched EN, a NOR of CLKB and the latch's inverted output} 960 -480 0 0 0.2 0.2 {}
 T {CLKB on the p next to GCLK, so the stack's middle node is charged before the edge} 960 -450 0 0 0.2 0.2 {}
-T {p at 2.4u in two fingers for about 25 fF of register phases and delay chain} 960 -420 0 0 0.2 0.2 {}
+T {p at 3.6u in two fingers for about 25 fF of register phases and delay chain, as GCLK starts every access} 960 -420 0 0 0.2 0.2 {}
 T {GCLKB inverter for the registers' other phase} 1360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPT l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -69,16 +69,16 @@ C {lab_pin.sym} 620 130 0 1 {name=l29 lab=keep_n}
 C {lab_pin.sym} 580 160 0 0 {name=l30 lab=CLK}
 C {lab_pin.sym} 620 190 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 160 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MPE l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MPE l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.816p ad=0.456p ps=6.16u pd=3.16u}
+as=1.224p ad=0.684p ps=8.56u pd=4.36u}
 C {lab_pin.sym} 1020 -390 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 980 -360 0 0 {name=l34 lab=latch_b}
 C {lab_pin.sym} 1020 -330 0 1 {name=l35 lab=stack}
 C {lab_pin.sym} 1020 -360 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.816p ad=0.456p ps=6.16u pd=3.16u}
+as=1.224p ad=0.684p ps=8.56u pd=4.36u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l37 lab=stack}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=CLKB}
 C {lab_pin.sym} 1020 -170 0 1 {name=l39 lab=GCLK}

@@ -11,7 +11,7 @@ T {data-line precharge and equaliser, on while PRB is low} -40 -520 0 0 0.2 0.2 
 T {isolation, open while SAE is low, so the latch nodes precharge through it} -40 -290 0 0 0.2 0.2 {}
 T {latch pair long and wide for an offset sigma near 9 mV at ss} 560 -290 0 0 0.2 0.2 {}
 T {tail on SAE} 660 200 0 0 0.2 0.2 {}
-T {low-threshold inverters, so the dip of the winning node never reaches the Q latch} 960 240 0 0 0.2 0.2 {}
+T {low-threshold inverters, so the dip of the winning node never reaches the Q latch; 0.8/1.2u to drive the drawn set and reset lines} 960 240 0 0 0.2 0.2 {}
 T {set and reset gated by SAE, so a write leaves Q alone} 1360 240 0 0 0.2 0.2 {}
 T {Q latch} 2160 240 0 0 0.2 0.2 {}
 T {hold_b pull-down widened, it drives the output buffer} 2560 270 0 0 0.2 0.2 {}
@@ -86,30 +86,30 @@ C {lab_pin.sym} 720 130 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 680 160 0 0 {name=l38 lab=SAE}
 C {lab_pin.sym} 720 190 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 720 160 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPA1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPA1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 1020 -230 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=latch}
 C {lab_pin.sym} 1020 -170 0 1 {name=l43 lab=read_zero}
 C {lab_pin.sym} 1020 -200 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNA1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1020 -30 0 1 {name=l45 lab=read_zero}
 C {lab_pin.sym} 980 0 0 0 {name=l46 lab=latch}
 C {lab_pin.sym} 1020 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPA2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPA2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 1220 -230 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l50 lab=latch_b}
 C {lab_pin.sym} 1220 -170 0 1 {name=l51 lab=read_one}
 C {lab_pin.sym} 1220 -200 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNA2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+as=0.408p ad=0.408p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=read_one}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=latch_b}
 C {lab_pin.sym} 1220 30 0 1 {name=l55 lab=VSS}

@@ -179,8 +179,10 @@ Review of the plan beyond the specification
 --------------------------------------------
 
 The plan for wider margins, a drawn periphery and new views was reviewed in five cases, B1 to B5.
-B1 and B4 concern the drawn periphery and are not yet built. The rows below name the runs that cover
-the three cases built so far, recorded in the README.
+B1 and B4 concern the drawn periphery, of which the column periphery and the sense and write block
+are built. The row periphery, the control block and the assembled macro are not, so the parts of B1
+and B4 that need them are not covered yet. The rows below name the runs that cover each case so far,
+recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +193,26 @@ the three cases built so far, recorded in the README.
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - A flat extraction of the whole macro loses the 1 ohm supply straps whose currents give the
+       energy, power, leakage and model figures.
+     - Serious
+     - The hand-written top level stays the simulated netlist. sram_core, col_periphery and
+       sense_write are cells with layout keys in signoff/sram256x1.toml, so each macro run holds
+       their extracted netlists, and each keeps the supply port of its energy group. The assembled
+       macro's own configuration is not built yet.
+     - Every macro row at every corner in the CI run named in the README, with the three blocks
+       extracted, and the configurations signoff/col_periphery.toml and signoff/sense_write.toml.
+   * - B4
+     - The blocks' edges do not meet: the core's pins sit inside its box and its bit lines leave it
+       on Metal4.
+     - Serious
+     - Every shared edge is one table, layout/edges.txt, that the scripts on both sides read. The
+       core's bottom pins reach its box, and the bit lines come down from Metal4 inside the column
+       periphery's top band. The row positions and the tie straps of the row periphery are not
+       drawn yet.
+     - tests/test_edges.py, which checks each drawn block's box and pins against the table, and
+       the LVS of each drawn block. The LVS of the assembled macro is not built yet.
    * - B2
      - The clock gate cannot move the energy ratio, since March C- has no no-operation cycle, and
        the first budgets of the periphery groups lay below the loads fixed by the netlists.

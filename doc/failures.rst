@@ -248,3 +248,50 @@ start cycle and left out the last access, and the CI run of commit 6d7b836 print
 fJ an operation at tt_1p20V_25C. The word lines of that run open after edges 2 to 81, which placed
 the window. scripts/figures.py now counts from the second edge, and the same waveforms give 1038.8
 and 742.1 fJ.
+
+Data lines coupled to each other in the column periphery
+--------------------------------------------------------
+
+The first column periphery ran the DL and DLB buses on Metal3 0.24 um apart along 62.5 um, and the
+extraction gave 14.4 fF between them (signoff extract of signoff/col_periphery.toml). Coupling
+between the two lines counts twice against the split. The buses were moved 1.5 um apart with Metal2
+VDD shields at the column boundaries, which left 3.9 fF, most of it in the column drops.
+
+Data line coupled to a predecoder track
+---------------------------------------
+
+Magic's sidewall coupling reaches about 3 um, so each data-line bus coupled to its nearest Metal3
+line. For DLB that was QA0's track, 0.99 fF to a line that switches while the data lines float,
+and DL carried 0.9 fF more to VSS than DLB. Metal3 lines on VDD now flank the bus pair, and DL and
+DLB differ by under 0.1 fF to each supply.
+
+Column select late in the block's own bench
+-------------------------------------------
+
+With eight QA and QB tracks at a 0.42 um pitch, QA3 carried 31.5 fF, and in benches/col_split.sp
+at ss_1p08V_m40C CS15 rose 0.2 ns after the word line and the far read gave 87 mV against 90 mV. A QB
+line serves only its own four columns, so the four QB lines now share one track cut into segments,
+which leaves five tracks at a 0.75 um pitch. QA3 fell to 18 fF and CS15 rose 0.13 ns before the
+word line. No device was resized.
+
+DRC slips in the column periphery
+---------------------------------
+
+The first drawn column periphery failed three rules of the kit's deck: M3.c1 at the via ends of the
+shield lines, V1.c and V1.c1 at a via on the edge of the VDD plate at x = 64, and M3.e, 0.21 um
+between column 0's Metal3 shield and QA0's track against 0.24 um beside a wide line. Each was fixed
+by extending or moving metal.
+
+Address lines coupled to each other on the macro
+------------------------------------------------
+
+The first drawn column periphery ran the eight address lines C0 to C3B side by side at a 0.42 um
+pitch across the block, and each carried 10.6 to 21.6 fF, mostly to its neighbours: C2 had 10.0 fF
+to C1B and 9.9 fF to C2B, which switches the other way. The block's own bench drives these lines
+from strong kit buffers and did not see it. On the macro, at ss_1p08V_m40C in the access bench
+(signoff sim with the drawn column periphery and the sense and write block still on its
+schematic), CS15 rose 0.21 ns after the word line and only 0.06 ns before SAE, and the split at SAE
+fell from 79 mV to 39 mV. The address lines now lie at a 1.0 um pitch, each carries 4.2 to 7.9 fF,
+CS15 rises 0.14 ns before the word line and the split at SAE is 47 mV in the same run. Stronger
+register outputs for ARB were tried next and left the split unchanged, so they were not kept: the
+rest of the loss comes from the data lines' own 27 fF of wiring.

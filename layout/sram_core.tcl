@@ -1,23 +1,12 @@
 # sizes in um
 
-set cell_w 4.0
+source [file join [file dirname [info script]] shapes.tcl]
+
 set cell_h 1.8
 set strap_h 0.78
 set precharge_h 9.76
 set rows 16
-set columns 16
 set block 8
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc rects {shapes} {
-    foreach shape $shapes {
-        rect {*}$shape
-    }
-}
 
 # shapes and their copies turned 180 degrees about the bit cell's centre
 proc twins {shapes} {
@@ -27,22 +16,6 @@ proc twins {shapes} {
         rect $layer $x1 $y1 $x2 $y2
         rect $layer [expr {$cell_w - $x2}] [expr {$cell_h - $y2}] [expr {$cell_w - $x1}] [expr {$cell_h - $y1}]
     }
-}
-
-# a via on a 0.2 um square centred at x y
-proc via {type x y} {
-    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc place {cell x y {orientation 0}} {
-    box values 0um 0um 0um 0um
-    getcell $cell child 0 0 parent $x $y $orientation
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # Bit cell. The left half (Q) is drawn and the right half (QB) is its twin turned about the
@@ -282,6 +255,7 @@ proc sram_core {} {
         set xm [expr {$side < 0 ? -0.45 : $width + 0.45}]
         lassign [lsort -real [list [expr {$xm - 0.15 * $side}] [expr {$xm + 0.55 * $side}]]] r1 r2
         rect m4 [expr {$xm - 0.1}] 0 [expr {$xm + 0.1}] 9.505
+        label VSS c m4
         rect m1 $r1 0.55 $r2 0.76
         rect m2 [expr {$xm - 0.15}] 0.415 [expr {$xm + 0.15}] 0.895
         rect m3 [expr {$xm - 0.19}] 0.465 [expr {$xm + 0.19}] 0.845
@@ -311,11 +285,10 @@ proc sram_core {} {
     rect nwell -0.5 5.43 0 7.91
     rect nwell $width 5.43 [expr {$width + 0.5}] 7.91
 
-    # ports in the order of the schematic
-    foreach {name dx} {BL 0.35 BLB 3.45} {
+    # ports in the order of the schematic, those on the bottom edge where the edge table puts them
+    foreach name {BL BLB} {
         for {set c 0} {$c < $columns} {incr c} {
-            set x [expr {$c * $cell_w + $dx}]
-            pin $name$c m4 $x 0 [expr {$x + 0.2}] 0.2
+            edge_port core_bottom $name$c 0.2
         }
     }
     for {set r 0} {$r < $rows} {incr r} {
@@ -323,10 +296,9 @@ proc sram_core {} {
         rect m3 -1.1 [expr {$yr + 0.775}] 0 [expr {$yr + 1.025}]
         pin WL$r m3 -1.1 [expr {$yr + 0.775}] -0.9 [expr {$yr + 1.025}]
     }
-    foreach {name dx} {CS 1.62 CSB 2.15} {
+    foreach name {CS CSB} {
         for {set c 0} {$c < $columns} {incr c} {
-            set x [expr {$c * $cell_w + $dx}]
-            pin $name$c m2 $x 0 [expr {$x + 0.2}] 0.2
+            edge_port core_bottom $name$c 0.2
         }
     }
     foreach {name y1 y2} {PR 3.80 4.00 PRB 5.20 5.40 LPR 8.64 8.84} {

@@ -26,7 +26,8 @@ xwde WLENB WERB WDE VDDCHAIN VSS nor2
 
 * sense enable from 6d to 9d on reads only; the word line falls d after it fires
 xsae S6 S9 WERB SAEB VDDCHAIN VSS nand3
-xsaebuf SAEB SAE VDDCHAIN VSS inv
+* SAE drives the sense and write block's drawn wiring and its 3 um tail device, hence a drive inverter
+xsaebuf SAEB SAE VDDCHAIN VSS inv_drive
 
 * word-line window from 2d to 7d, after the registered row address has settled
 xwlen S2 S7 WLENB VDDROW VSS nand2_drive

@@ -19,7 +19,8 @@
 * blocks
 .include registers.spice
 .include row_decoder.spice
-.include col_mux.spice
+.include col_periphery.spice
+.include sense_write.spice
 .include sram_core.spice
 
 .subckt sram256x1 CLK CE WE A7 A6 A5 A4 A3 A2 A1 A0 D LPTEST Q VDD VSS
@@ -38,7 +39,7 @@ xcol AR0 ARB0 AR1 ARB1 AR2 ARB2 AR3 ARB3
 + DL DLB
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15
 + CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15
-+ VDDCOLUMN VSS col_mux
++ VDDCOLUMN VSS col_periphery
 
 xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -47,8 +48,7 @@ xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15
 + PR PRB LPR VDDPRE VDDARRAY VSS sram_core
 
-xsense DL DLB PRB SAE Q VDDDATA VSS sense_amp
-xwrite DR WDE DL DLB VDDDATA VSS write_driver
+xdata DL DLB PRB SAE DR WDE Q VDDDATA VSS sense_write
 
 * Each energy group takes its supply through a 1 ohm Metal strap of its own, whose current gives the
 * benches that group's share of the supply charge.

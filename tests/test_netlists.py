@@ -68,7 +68,7 @@ def definitions(path):
 def test_macro_netlist_defines_every_subcircuit_once():
     names = definitions(ROOT / "spice/sram256x1.spice")
     assert sorted(set(names)) == sorted(names)
-    assert {"sram256x1", "registers", "row_decoder", "col_mux", "sram_core", "inv", "mux_pair"} <= set(names)
+    assert {"sram256x1", "registers", "row_decoder", "col_periphery", "sense_write", "sram_core", "inv", "mux_pair"} <= set(names)
 
 
 def test_definitions_keep_a_leaf_included_twice(tmp_path):

@@ -1,6 +1,6 @@
-* column decoder and 16:1 column multiplexer
+* column periphery: the 4:16 column decoder, its CS and CSB drivers and the 16:1 column multiplexer
 
-.subckt col_mux C0 C0B C1 C1B C2 C2B C3 C3B
+.subckt col_periphery C0 C0B C1 C1B C2 C2B C3 C3B
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + DL DLB
@@ -69,8 +69,4 @@ xm12 BL12 BLB12 DL DLB CS12 CSB12 VDD VSS mux_pair
 xm13 BL13 BLB13 DL DLB CS13 CSB13 VDD VSS mux_pair
 xm14 BL14 BLB14 DL DLB CS14 CSB14 VDD VSS mux_pair
 xm15 BL15 BLB15 DL DLB CS15 CSB15 VDD VSS mux_pair
-
-* data lines across 16 columns at 3.5 um
-xwdl DL VSS cparasitic c=11f
-xwdlb DLB VSS cparasitic c=11f
-.ends col_mux
+.ends col_periphery

@@ -22,15 +22,16 @@ macro's datasheet.
  +----+-------------+---------+           +------------------+-------------------+
       | AR[3:0]     | DR, WER, LPR                           | WL[15:0], PR, PRB
  +----v-------------+--+   CS, CSB[15:0]   +-----------------v-------------------+
- | col_mux: 4:16      +------------------->| sram_core: precharge row with the   |
- | decoder, 16 pairs  |<==================>| test-mode control, 16 x 16 6T cells |
- | of transmission    |   BL, BLB[15:0]    +-------------------------------------+
+ | col_periphery:     +------------------->| sram_core: precharge row with the   |
+ | 4:16 decoder, CS   |<==================>| test-mode control, 16 x 16 6T cells |
+ | drivers, 16 pairs  |   BL, BLB[15:0]    +-------------------------------------+
+ | of transmission    |
  | gates              |
  +----------+---------+
             | DL, DLB
  +----------v------------------------------+
- | sense_amp: DL/DLB precharge, latch      |
- | sense amplifier, Q latch; write_driver  |
+ | sense_write: DL/DLB precharge, latch    |
+ | sense amplifier, Q latch, write driver  |
  +----------+------------------------------+
             v Q
 ```
@@ -480,7 +481,7 @@ that everything failing is listed in signoff/pending, which the test command pri
 | `make typical` | Builds the netlists, the drawn core and the co-simulation programs, and runs every macro bench at tt_1p20V_25C |
 | `make test` | Builds everything, runs the unit tests and the LU.b and wide-metal measurement of the core, runs `signoff run` on signoff/sram_core.toml and signoff/sram256x1.toml, and prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
-| `make layout` | Draws the core into build/layout/sram_core.gds |
+| `make layout` | Draws the core, the column periphery and the sense and write block into build/layout |
 | `make bist` | Runs the BIST bench around the model and the reset test in Icarus |
 | `make march-model` | Runs the full-array March C- on the model in both modes and prints its record |
 | `make march-window` | Runs the model on the March benches' window of words 12 to 19 in both modes and prints each mode's energy an operation |
@@ -539,8 +540,8 @@ third more time in the march benches.
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells: bit cell, precharge column, input register, clock gate, input delay, sense amplifier, write driver, mux pair and gates |
-| spice/ | The levels above: registers, row_decoder, col_mux and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
-| layout/sram_core.tcl | Magic script that draws the core |
+| spice/ | The levels above: registers, row_decoder, col_periphery, sense_write and sram256x1 written by hand, sram_core typed out by scripts/core_netlist.py |
+| layout/ | Magic scripts that draw the core, the column periphery and the sense and write block, the table of their shared edges (edges.txt) and the procedures that all three use (shapes.tcl) |
 | rtl/mbist.sv | March C- BIST controller |
 | rtl/sram256x1_model.sv | Timed model of the macro |
 | flow/ | Configuration and constraints of the BIST's OpenROAD flow |
