@@ -295,3 +295,84 @@ fell from 79 mV to 39 mV. The address lines now lie at a 1.0 um pitch, each carr
 CS15 rises 0.14 ns before the word line and the split at SAE is 47 mV in the same run. Stronger
 register outputs for ARB were tried next and left the split unchanged, so they were not kept: the
 rest of the loss comes from the data lines' own 27 fF of wiring.
+
+Sense and write block open on VSS
+---------------------------------
+
+The first drawn sense and write block placed its VSS column beyond the end of the VSS rail. LVS
+found an untied substrate net, and DRC flagged a Metal2 area and a Via2 end cap there. The rails now
+run past the last column.
+
+Columns placed outside the sense and write block
+------------------------------------------------
+
+Partner nets such as set_b and reset_b, or drb and DR, were given mirrored Metal3 columns although
+their terminals were not mirror images, and two columns landed at x = -2.6 and -4.1, outside the
+block. Columns are now paired only where the middles of the two nets' terminals are mirror images.
+
+Systematic offset of the drawn sense amplifier
+----------------------------------------------
+
+The first extraction of the sense and write block gave a 10 mV systematic offset in
+benches/sense_split.sp against 0.3 mV on the schematic. The SAE and PRB columns sat on one side of
+the axis, so latch coupled 2.6 fF to SAE and latch_b 1.4 fF, and the crossing latch tracks had
+different neighbours. The latch falls in common mode before it regenerates, which turns each fF of
+imbalance into about 20 mV of offset. SAE's column now lies on the axis, PRB and WDE have mirrored
+column pairs, and the latch crossing has tracks of its own. A later floor plan gave -7.7 mV, from
+single off-axis PRB and supply columns and the equaliser's PRB track in the latch channel. Mirrored
+supply and PRB columns and the equaliser in the precharge row brought it to -0.6 mV.
+
+Q path too slow on the drawn sense and write block
+--------------------------------------------------
+
+Reads of 1 failed at ss_1p08V_m40C in the block's own bench even at a 60 mV split, since read_one,
+read_zero and set_b carried up to 14 fF each and read_one coupled 7.9 fF to read_zero, so Q missed
+the SAE pulse. Those nets were taken off the widened crossing pairs and the set gate placed beside
+its read inverter. The bench's SAE pulse was also 0.5 ns, shorter than the macro's 6d to 9d, and
+now comes from three copies of the delay chain's stage, so that it follows the corner.
+
+Bench offset judged on Q
+------------------------
+
+The first offset search of benches/sense_split.sp judged each decision by Q, which mixed the
+latch's offset with the timing of the Q path. The decision is now judged on the latch nodes. A
+`set x = -4*$y` in the same bench does not evaluate in ngspice and gave offsets of 900 mV; the
+value is computed with `let` first.
+
+Access too slow with the drawn sense and write block
+----------------------------------------------------
+
+With both blocks drawn, clock to Q at ss_1p08V_m40C raised to 105 C was 3.26 ns in the access
+bench against the 3.0 ns of access_time_hot (signoff sim, both blocks extracted). SAE, latch,
+latch_b and set_b carried 16.8, 11.8, 11.7 and 11.2 fF of wiring, and each stage from SAEB to Q
+took 0.015 to 0.13 ns longer than on the schematic. A drive inverter on SAE gave 3.14 ns. The block
+was redrawn as eight rows stacked in the order of the read path, each facing a short channel,
+which cut its wiring from 98 to 70 fF and gave 3.04 ns. A wider clock gate gave 2.99 ns, and read
+inverters of 0.8/1.2 um in place of 0.4/0.6 um, which keep their low threshold, gave 2.93 ns.
+
+Tie spacing in the redrawn sense and write block
+------------------------------------------------
+
+The row-end ties of the redrawn block were 0.3 um long and 0.1 um from their row's diffusion, which
+failed Act.b, Act.d, pSD.a, pSD.c, pSD.d, pSD.k and V1.b. They are now 0.5 um long, at least 0.6 um
+tall and 0.6 um from the diffusion. Metal3 pads 0.38 um square where DL and DLB step down failed
+M3.b and are now 0.3 x 0.5 um, and the PRB and VSS pin lines, 0.40 um apart after rounding, failed
+M2.b and are now 0.42 um apart. The first redrawn Q latch rows put the output driver's source on
+hold_b, which LVS found.
+
+Model bench without the inverter leaf
+-------------------------------------
+
+With the column periphery extracted flat and SAE's buffer changed to a drive inverter, no block
+listed in the model bench's cell list used the leaf inv any longer, so signoff's netlist for the
+bench held no copy of it, and the characterisation stopped on the registers' clock inverter as an
+unknown subcircuit (`signoff sim signoff/sram256x1.toml model --corner tt_1p20V_25C`). inv is now
+listed in the bench's cells.
+
+Q latch starting high on the drawn block
+----------------------------------------
+
+Under uic the drawn sense amplifier's Q latch resolved to Q high, where the schematic's had resolved
+low, so the model bench's first read of 1 left Q unchanged and its access time could not be taken
+(the same design run at tt_1p20V_25C). Every macro bench now starts the Q latch with Q low, beside
+the registers' start.

@@ -13,9 +13,13 @@ build/layout/sram_core.gds: layout/sram_core.tcl layout/shapes.tcl layout/edges.
 	HOME=$(CURDIR)/build/home $(layout_magic) layout/sram_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: Magic wrote no GDS"; exit 1; }
 
-# the pictures in doc/, rebuilt by hand when a layout changes
+# the pictures in doc/, rebuilt by hand when a layout changes; the tall sense and write block is
+# drawn narrower
+picture_width := 1200
+doc/sense_write_layout.png: picture_width := 320
+
 doc/%_layout.png: build/layout/%.gds scripts/render_layout.py
-	python3 scripts/render_layout.py $< $@
+	python3 scripts/render_layout.py $< $@ --width $(picture_width)
 
 # the column periphery and the sense and write block, drawn in the core's frame
 layout: build/layout/col_periphery.gds build/layout/sense_write.gds

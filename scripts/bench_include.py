@@ -39,11 +39,13 @@ def background(name, core="xdut.xcore"):
 REGISTERS = ("xrce", "xra0", "xra1", "xra2", "xra3", "xra4", "xra5", "xra6", "xra7", "xrwe", "xrd", "xrlp")
 
 
-def registers_start(block="xdut.xregisters"):
-    """Initial conditions that start every register with Q low and the clock gate closed.
+def registers_start(block="xdut.xregisters", sense="xdut.xdata.xsense"):
+    """Initial conditions that start every register with Q low, the clock gate closed and the sense
+    amplifier's Q latch with Q low.
 
     Under uic every node starts at VSS, and a slave latch left between the rails resolved so slowly at
-    sf_1p08V_m40C in one mismatch sample that ngspice stopped with a time step too small.
+    sf_1p08V_m40C in one mismatch sample that ngspice stopped with a time step too small. The drawn
+    sense amplifier's Q latch resolved high from VSS, so a first read of 1 left Q unchanged.
     """
     lines = ["* registers start with Q low and the clock gate closed; typed out by scripts/bench_include.py"]
     for register in REGISTERS:
@@ -51,6 +53,9 @@ def registers_start(block="xdut.xregisters"):
                  for node, level in (("master", 0), ("master_b", 1), ("slave", 0), ("slave_b", 1))]
         lines.append(".ic " + " ".join(terms))
     lines.append(f".ic v({block}.xgate.latch)={{0*vdd}} v({block}.xgate.latch_b)={{1*vdd}}")
+
+    # the extracted sense and write block names net n of instance x as x_n
+    lines.append(f".ic v({sense}_hold)={{0*vdd}} v({sense}_hold_b)={{1*vdd}}")
     return "\n".join(lines) + "\n"
 
 

@@ -43,7 +43,18 @@ def test_registers_start_names_every_register_of_the_netlist():
     assert sorted(registers) == sorted(bench_include.REGISTERS)
     text = bench_include.registers_start()
     terms = [term for line in text.split("\n") if line.startswith(".ic") for term in line.split()[1:]]
-    assert len(terms) == 4 * len(registers) + 2 and len(set(terms)) == len(terms)
+    assert len(terms) == 4 * len(registers) + 4 and len(set(terms)) == len(terms)
+
+
+def test_sense_amplifier_q_latch_starts_with_q_low():
+    text = bench_include.registers_start()
+    assert "v(xdut.xdata.xsense_hold)={0*vdd} v(xdut.xdata.xsense_hold_b)={1*vdd}" in text
+
+    # the names follow the blocks: xdata in the macro, xsense in the block, hold and hold_b in the cell
+    assert "\nxdata " in (ROOT / "spice/sram256x1.spice").read_text()
+    assert "\nxsense " in (ROOT / "spice/sense_write.spice").read_text()
+    cell = (ROOT / "build/cells/sense_amp.spice").read_text()
+    assert " hold " in cell and " hold_b " in cell and "XMPO Q hold_b " in cell
 
 
 def test_registers_start_with_q_low():

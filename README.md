@@ -224,6 +224,57 @@ The planted layout fault, tests/faults/strap_without_substrate_ties.patch, draws
 without their substrate ties. DRC and LVS still pass, and the project's LU.b measurement finds 96
 N+ areas with no substrate tie, which the faults check of signoff/sram_core.toml caught in the CI run.
 
+## The drawn column periphery
+
+Below the core, layout/col_periphery.tcl draws the column periphery and layout/sense_write.tcl the
+sense and write block. Both are drawn in the core's own frame, so that the blocks meet by abutment
+when each is placed at the origin. The column periphery spans the core's width at its 4.0 um column
+pitch, from y = 0 down to -20.08 um. The sense and write block sits below its left end, where DL
+and DLB leave it, from x = -1.5 to 6.7 um and from y = -20.08 down to -61.27 um.
+
+Every position on a shared edge is one line of layout/edges.txt: the edge's axis and coordinate,
+the blocks on its two sides, and each pin's net, layer, centre and width. The core, the column
+periphery and the sense and write block read the table through layout/shapes.tcl, and
+tests/test_edges.py checks each drawn block's box and pins against it. The table already holds the
+column periphery's and the sense and write block's left edges, where the control block will meet
+them.
+
+| Edge | Between | Pins |
+|---|---|---|
+| core_bottom, y = 0 | sram_core above, col_periphery below | BL and BLB on Metal4, CS and CSB on Metal2, in every column, and the two VSS lines beside the end columns |
+| col_periphery_bottom, y = -20.08 um | col_periphery above, sense_write below | DL and DLB on Metal4 at x = 1.40 and 2.60 um |
+| col_periphery_left, x = -1.5 um | control, col_periphery | C0 to C3B on Metal3 at a 1.0 um pitch, VDD and VSS on Metal1 |
+| sense_write_left, x = -1.5 um | control, sense_write | PRB, SAE, DR, WDE, VDD and VSS on Metal2 |
+| sense_write_bottom, y = -61.27 um | the macro's pins, sense_write | Q on Metal3 |
+
+The column periphery steps three tiles. Under each column a mux tile holds the mux pair, drawn as a
+left half and its mirror image, so that DL and DLB meet the same junctions, between a row of
+substrate ties and an N-well tie plate. The bit lines come down from Metal4 in its top band, and the
+DL and DLB buses cross it on Metal3, 1.5 um apart between two VDD lines. A select tile below holds
+the NAND2 and inverter that drive CSB and CS. Eight predecoder tiles, one NOR2 across two columns
+each, drive the QA and QB tracks, and the eight address lines run along the bottom of the block.
+
+The sense and write block stacks eight rows in the order of the read path: the write driver, the
+precharge and equaliser, the isolation and latch PMOS, the latch NMOS and tail, then the read
+inverters and set and reset stacks in NMOS and in PMOS, and the Q latch with the output driver in
+PMOS and in NMOS. The matched rows are mirrored about x = 2.0 um, the middle of DL and DLB, with
+dummies at their ends, and each net and its partner take mirrored columns. SAE runs on the axis.
+
+![col_periphery](doc/col_periphery_layout.png)
+
+![sense_write](doc/sense_write_layout.png)
+
+CHECKS_TABLE
+
+DL and DLB carry 27.0 and 26.7 fF of extracted wiring in the column periphery and 3.3 and 3.4 fF in
+the sense and write block, 30.3 and 30.1 fF in all, against the 11 fF that the schematic carried as
+its estimate for each line. Of each line's wiring in the column periphery, 11.1 fF lies to VDD, 4.2
+fF to the other data line and about 0.4 fF to each column's select line (signoff extract of each
+block). The estimate of 16 columns at 3.5 um of wire left out the VDD shields, the column drops and
+the crossings with the select lines.
+
+MACRO_TABLE
+
 ## Test-mode pause
 
 test_pause holds the clock low between two test-mode accesses of one row, at ff_1p32V_105C. In each
@@ -479,7 +530,7 @@ that everything failing is listed in signoff/pending, which the test command pri
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the netlists, the drawn core and the co-simulation programs, and runs every macro bench at tt_1p20V_25C |
-| `make test` | Builds everything, runs the unit tests and the LU.b and wide-metal measurement of the core, runs `signoff run` on signoff/sram_core.toml and signoff/sram256x1.toml, and prints signoff/pending |
+| `make test` | Builds everything, runs the unit tests and the LU.b and wide-metal measurement of each drawn block, runs `signoff run` on signoff/sram_core.toml, signoff/col_periphery.toml, signoff/sense_write.toml and signoff/sram256x1.toml, and prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make layout` | Draws the core, the column periphery and the sense and write block into build/layout |
 | `make bist` | Runs the BIST bench around the model and the reset test in Icarus |
@@ -549,4 +600,4 @@ third more time in the march benches.
 | scripts/ | Figures of the macro benches, the read SNM, the pause figures, the model bench, the flow's figures, the LU.b and wide-metal measurement, the datasheet plots, the layout picture and the generators of regular netlists |
 | tests/ | Unit tests, sequence files (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet with its plots, design review table, design failures and the layout picture |
-| signoff/ | Sign-off configurations of the macro and the core, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
