@@ -9,15 +9,19 @@ each operation by a third. rtl/mbist.sv is a March C- BIST controller that follo
 address rule, and rtl/sram256x1_model.sv is a timed model of the macro for chip simulation.
 
 Every figure below names its source. Transistor figures come from the CI run recorded in the
-README (section Simulation time), with the core drawn in Magic and its capacitance extracted, and the
-periphery on its schematic netlists. Model figures come from the model bench of the same run.
+README (section Simulation time), with the core, the column periphery and the sense and write block
+drawn in Magic and their capacitance extracted, and the row periphery and the control on their
+schematic netlists. Model figures come from the model bench of the same run.
 
 Organisation
 ------------
 
 The array holds 16 rows of 16 cells. A[7:4] selects the row and A[3:0] the column, so consecutive
 addresses walk along one word line and an address-ordered test changes row every sixteen words.
-The core measures 66.5 x 40.9 um.
+The core measures 66.5 x 40.9 um. The column periphery below it spans the same width and is 20.1
+um tall, and the sense and write block below the column periphery's left end measures 8.2 x 41.2
+um. The row periphery and the control are not drawn yet, so the macro has no outline or pin
+positions.
 
 .. image:: sram_core_layout.png
    :alt: drawn core, bit-cell array above the precharge row
@@ -104,9 +108,9 @@ Timing
 
 Setup and hold are the launch times at which the transistor benches apply every input, and with
 which rw_pattern read and wrote without error at all five corners. The input registers need less.
-Their worst case over the five corners is 0.141 ns setup and 0.160 ns hold at A0, and 0.137 ns
-setup and 0.042 ns hold at CE, all at ss_1p08V_m40C, from the design runs of benches/dff_timing.sp
-on the schematic that the README lists under Block figures. The eleven registers behind the clock
+At ss_1p08V_m40C, where every worst case of the five corners lay, they need 0.157 ns setup and
+0.102 ns hold at A0, and 0.161 ns setup and 0.044 ns hold at CE, from the design run of
+benches/dff_timing.sp on the schematic that the README lists under Block figures. The eleven registers behind the clock
 gate take their inputs through delay cells that match the gate's insertion delay, so that their
 hold stays inside 0.2 ns.
 
@@ -123,8 +127,8 @@ hold stays inside 0.2 ns.
      - 0.2 ns minimum
      - rw_pattern, every corner
    * - Access time, CLK rising to Q at 50%
-     - 1.11 ns minimum, 2.80 ns maximum
-     - access, five corners and the crossings below
+     - 1.11 ns minimum, 2.93 ns maximum
+     - access, five corners, access_time_hot and the crossing below
    * - Clock period
      - 10 ns minimum
      - every macro bench runs at 10 ns; shorter periods were not simulated
@@ -132,29 +136,30 @@ hold stays inside 0.2 ns.
      - 20 us maximum
      - test_pause at ff_1p32V_105C
 
-.. list-table:: Access time by corner, extracted core
+.. list-table:: Access time by corner, drawn blocks extracted
    :header-rows: 1
 
    * - Corner
      - Access time
    * - tt_1p20V_25C
-     - 1.68 ns
+     - 1.76 ns
    * - ss_1p08V_m40C
-     - 2.35 ns
+     - 2.43 ns
    * - ff_1p32V_105C
-     - 1.44 ns
+     - 1.50 ns
    * - sf_1p08V_m40C
-     - 1.85 ns
+     - 1.95 ns
    * - fs_1p08V_105C
-     - 2.34 ns
-   * - ss devices, 1.08 V, 105 C (crossing, and the row access_time_hot)
-     - 2.80 ns
-   * - ff devices, 1.32 V, -40 C (crossing)
+     - 2.45 ns
+   * - ss devices, 1.08 V, 105 C (the row access_time_hot)
+     - 2.93 ns
+   * - ff devices, 1.32 V, -40 C (crossing, core alone drawn)
      - 1.11 ns
 
-The five corners come from the CI run. The two crossings come from the access runs of `make
-crossings` (benches/crossings.toml), outside CI, with the extracted core, as the README's section
-Crossings records. The slowest access is at slow devices, low supply and high temperature, which CI
+The five corners and the hot row come from the CI run. The fast crossing comes from the access runs
+of `make crossings` (benches/crossings.toml), outside CI, made with the core alone extracted before
+the column periphery and the sense and write block were drawn, as the README's section Crossings
+records, and was not run again. The slowest access is at slow devices, low supply and high temperature, which CI
 runs as the project's row access_time_hot.
 
 .. image:: access_time.png
@@ -177,39 +182,42 @@ bench also gives the energy of each group.
      - Test mode
      - No-operation cycle
    * - Whole macro
-     - 1058 fJ
-     - 685 fJ (64.7%)
-     - 20.1 fJ
+     - 1145 fJ
+     - 763 fJ (66.6%)
+     - 21.4 fJ
    * - Precharge row
-     - 377 fJ
-     - 110 fJ
+     - 392 fJ
+     - 115 fJ
      - 0.3 fJ
    * - Clock buffers, clock gate and registers
-     - 159 fJ
-     - 160 fJ
-     - 18.0 fJ
+     - 175 fJ
+     - 177 fJ
+     - 19.3 fJ
    * - Delay chain with the PR and PRB drivers
-     - 289 fJ
-     - 188 fJ
+     - 301 fJ
+     - 201 fJ
      - 0.1 fJ
    * - Row decoder and word-line drivers
      - 125 fJ
      - 122 fJ
      - 0.2 fJ
    * - Column decoder and multiplexer
-     - 23 fJ
-     - 23 fJ
+     - 36 fJ
+     - 35 fJ
      - 0.2 fJ
    * - Sense amplifier, data lines and write driver
-     - 81 fJ
-     - 79 fJ
+     - 112 fJ
+     - 110 fJ
      - 0.1 fJ
 
 .. image:: energy.png
    :alt: energy per operation in functional and test mode
 
 Energy per read and per write over the whole-array March C- comes from the model with its
-tt_1p20V_25C parameters, in the record of `make march-model` given in the README.
+tt_1p20V_25C defaults, in the record of `make march-model` given in the README. The defaults were
+characterised with the core alone drawn, and the model bench of the CI run at tt_1p20V_25C gives
+fixed energies about 11% higher with the column periphery and the sense and write block drawn, so
+these figures read low by about as much.
 
 .. list-table::
    :header-rows: 1
@@ -239,20 +247,20 @@ every row change restores all sixteen columns.
      - Functional mode
      - Test mode
    * - tt_1p20V_25C
-     - 1039 fJ
-     - 742 fJ (71.4%)
+     - 1125 fJ
+     - 824 fJ (73.3%)
    * - ss_1p08V_m40C
-     - 821 fJ
-     - 580 fJ (70.6%)
+     - 887 fJ
+     - 643 fJ (72.5%)
    * - ff_1p32V_105C
-     - 1338 fJ
-     - 991 fJ (74.1%)
+     - 1463 fJ
+     - 1110 fJ (75.9%)
    * - sf_1p08V_m40C
-     - 825 fJ
-     - 587 fJ (71.1%)
+     - 893 fJ
+     - 651 fJ (72.9%)
    * - fs_1p08V_105C
-     - 849 fJ
-     - 609 fJ (71.8%)
+     - 918 fJ
+     - 675 fJ (73.5%)
 
 .. list-table::
    :header-rows: 1
@@ -262,11 +270,11 @@ every row change restores all sixteen columns.
      - Corner
      - Source
    * - Power at 100 MHz, alternating read and write over varied addresses
-     - 0.116 mW
+     - 0.126 mW
      - tt_1p20V_25C
      - power
    * - Power at 100 MHz with CE low, clock running
-     - 2.0 uW
+     - 2.1 uW
      - tt_1p20V_25C
      - energy, no-operation cycles
    * - Standby current of the whole macro, clock stopped low
@@ -278,7 +286,7 @@ every row change restores all sixteen columns.
      - tt_1p20V_25C
      - leakage, design run outside CI
    * - Standby current of the whole macro, clock stopped low
-     - 1.647 uA
+     - 1.664 uA
      - ff_1p32V_105C
      - leakage
    * - Standby current of the array and precharge row
@@ -370,16 +378,18 @@ rtl/sram256x1_model.sv has the macro's pins. Its parameters set one corner: the 
 fixed energy of a read, a write and a no-operation cycle, the energy of a column's PCHB gate rising
 and of its changing driver between PRB and the column's own gate, and the capacitance and swing of
 the bit lines. It keeps the voltage of every bit line and adds the energy of each operation from
-these events. Its defaults are the tt_1p20V_25C parameters printed by the model bench. The same
-bench prints the parameters of every other corner.
+these events. Its defaults are the tt_1p20V_25C parameters that the model bench printed in a design
+run with the core alone drawn, before the column periphery and the sense and write block were drawn.
+The model bench of every CI run prints the parameters of each corner afresh, and the README gives
+them.
 
 The model counts three kinds of rule violation: a word line opened onto lines that an earlier row
 left discharged (LPTEST rule), a word line opened onto lines that floated longer than the test-mode
 clock period allows, and an input change inside the setup or hold window. Each one makes the cells
 or the read data at risk unknown.
 
-Over the model bench's comparison walk, the model's energy per operation lies within 4.8% of the
-transistors in functional mode and within 2.1% in test mode at all five corners, against the 15% that
+Over the model bench's comparison walk, the model's energy per operation lies within 6.0% of the
+transistors in functional mode and within 3.3% in test mode at all five corners, against the 15% that
 the specification allows, as the README's results give by corner. It reads low in both modes. Its
 fixed energies are characterised at one address and carry no address change, which the walk makes
 on every word.

@@ -277,3 +277,46 @@ README's section Timed model.
      - spice/sram256x1.spice includes every leaf once and the blocks include none. The copies that
        signoff writes for its listed cells remain, in the pending row tool_leaf_copies.
      - tests/test_netlists.py.
+
+Review of the drawn column periphery
+------------------------------------
+
+The column periphery and the sense and write block were read again on the macro with both blocks
+extracted, from the access bench at ss_1p08V_m40C and its hot run at 105 C (signoff sim, the design
+runs named in doc/failures.rst). Figures marked CI come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The drawn address lines ran side by side at a 0.42 um pitch and coupled up to 10 fF to each
+       neighbour, so CS15 rose after the word line at ss_1p08V_m40C and the split at SAE fell from
+       79 to 39 mV. The block's own bench, driven by strong buffers, did not show it.
+     - Serious
+     - The address lines lie at a 1.0 um pitch and carry 4 to 8 fF each, and CS15 rises before the
+       word line.
+     - access at every corner, which prints the split at SAE, and rw_mismatch at sf_1p08V_m40C,
+       20 seeds, in CI.
+   * - R22
+     - The first drawn sense and write block put 98 fF of wiring on 39 devices, with 17 fF on SAE
+       and 12 fF on each latch node, and clock to Q at ss_1p08V_m40C raised to 105 C reached 3.26
+       ns against access_time_hot's 3.0 ns.
+     - Serious
+     - The block was redrawn in the order of the read path with 71 fF of wiring, SAE has a drive
+       inverter, the clock gate's pull-up is 3.6 um and the read inverters 0.8/1.2 um. The design
+       run gives 2.93 ns.
+     - access_time_hot in CI.
+   * - R23
+     - DL and DLB carry about 30 fF of wiring each against the schematic's estimate of 11 fF, so
+       the split at SAE at ss_1p08V_m40C is lower than with the estimate.
+     - Minor
+     - Not fixed. The lines stay on Metal3 between VDD shields, which keep DL and DLB equal and off
+       the predecoder tracks. The split at SAE is printed at every corner, and the read window
+       stays in the pending row read_swing.
+     - access at every corner and rw_mismatch at sf_1p08V_m40C, 20 seeds, in CI.

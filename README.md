@@ -41,36 +41,37 @@ A[7:4] selects the row and A[3:0] the column, so ascending addresses walk along 
 ## Results
 
 Every row of the specification, with its value at each corner of the CI run named under Simulation
-time. The macro rows simulate the extracted core (sram_core drawn in Magic, capacitance extracted)
-with the rest of the macro on its schematic netlists. read_snm is a bench of the bit cell's
-schematic. A blank cell is a corner that the row does not name.
+time. The macro rows simulate the core, the column periphery and the sense and write block drawn
+in Magic with their capacitance extracted, and the row periphery and the control on their schematic
+netlists. read_snm is a bench of the bit cell's schematic. A blank cell is a corner that the row
+does not name.
 
 | Row | Limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|---|
 | function_typical: read errors of rw_pattern | 0 | 0 of 21 reads, met |  |  |  |  |
 | function_corners: read errors of rw_pattern | 0 | 0 of 21, met | 0 of 21, met | 0 of 21, met | 0 of 21, met | 0 of 21, met |
-| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 77 mV, smallest cell node difference after a write 1015 mV |  |
+| function_mismatch: read errors of rw_mismatch, 20 seeds | 0 |  |  |  | 0 errors in 20 seeds, met; smallest split at SAE 48.8 mV, smallest cell node difference after a write 1016 mV |  |
 | march_functional: read errors of March C- | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
 | march_test_mode: read errors of March C- in test mode | 0 | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met | 0 of 40, met |
-| access_time: clock edge to Q, and split at SAE | at most 4 ns | 1.68 ns, met; 243 mV | 2.35 ns, met; 79 mV | 1.44 ns, met; 467 mV | 1.85 ns, met; 103 mV | 2.34 ns, met; 269 mV |
-| access_time_hot (the project's own): the access bench at ss_1p08V_m40C raised to 105 C | at most 3.0 ns |  | 2.80 ns at 105 C, met; 210 mV |  |  |  |
+| access_time: clock edge to Q, and split at SAE | at most 4 ns | 1.76 ns, met; 152 mV | 2.43 ns, met; 50 mV | 1.50 ns, met; 299 mV | 1.95 ns, met; 69 mV | 2.45 ns, met; 171 mV |
+| access_time_hot (the project's own): the access bench at ss_1p08V_m40C raised to 105 C | at most 3.0 ns |  | 2.93 ns at 105 C, met; 135 mV |  |  |  |
 | read_snm: mean minus 3 sigma at 1.08 V, 50 seeds, schematic | at least 60 mV | 165.8 mV, met | 210.7 mV, met | 101.9 mV, met | 205.9 mV, met | 110.8 mV, met |
-| energy_ratio: test-mode energy as a share of functional | at most 75% | 64.7%, met |  |  |  |  |
-| energy_ratio_stretch | at most 60% | 64.7%, missed (stretch, gates nothing), pending |  |  |  |  |
-| idle_energy (the project's own): a no-operation cycle with the clock running | at most 150 fJ | 20.1 fJ, met |  |  |  |  |
+| energy_ratio: test-mode energy as a share of functional | at most 75% | 66.6%, met |  |  |  |  |
+| energy_ratio_stretch | at most 60% | 66.6%, missed (stretch, gates nothing), pending |  |  |  |  |
+| idle_energy (the project's own): a no-operation cycle with the clock running | at most 150 fJ | 21.4 fJ, met |  |  |  |  |
 | standby_leakage: array current | at most 1 uA |  |  | 0.732 uA, met |  |  |
-| functional_power at 100 MHz | at most 0.15 mW | 0.116 mW, met |  |  |  |  |
+| functional_power at 100 MHz | at most 0.15 mW | 0.126 mW, met |  |  |  |  |
 | test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
-| model_energy_functional: model against transistors, functional mode | within 15% | 4.51%, met | 4.28%, met | 4.71%, met | 4.26%, met | 4.48%, met |
-| model_energy_test: model against transistors, test mode | within 15% | 1.56%, met | 1.50%, met | 2.08%, met | 1.47%, met | 1.53%, met |
+| model_energy_functional: model against transistors, functional mode | within 15% | 5.89%, met | 5.68%, met | 5.95%, met | 5.64%, met | 5.76%, met |
+| model_energy_test: model against transistors, test mode | within 15% | 3.02%, met | 2.97%, met | 3.25%, met | 2.81%, met | 3.02%, met |
 | bist_bench: failed checks of the BIST bench around the model | 0 | 0, met |  |  |  |  |
 | bist_reset: BIST outputs unknown after reset | 0 | 0, met |  |  |  |  |
 | bist_routing: router violations of the BIST | 0 | 0, met |  |  |  |  |
 | bist_setup_slow, bist_hold_slow: BIST slack at the kit's slow corner | at least 0 | 3.436 ns and 0.248 ns, met |  |  |  |  |
 | bist_setup_fast, bist_hold_fast: BIST slack at the kit's fast corner | at least 0 | 6.077 ns and 0.096 ns, met |  |  |  |  |
 
-The energy bench measures 1058 fJ an operation in functional mode and 685 fJ in test mode. The
-precharge row draws 377 fJ and 110 fJ of these, and the periphery 677 fJ and 572 fJ, so the fixed
+The energy bench measures 1145 fJ an operation in functional mode and 763 fJ in test mode. The
+precharge row draws 392 fJ and 115 fJ of these, and the periphery 749 fJ and 644 fJ, so the fixed
 periphery keeps the ratio above the 60% stretch, as the section Periphery energy shows by group.
 functional_power comes from the power bench's alternating reads and writes.
 
@@ -109,17 +110,17 @@ beside the straps of the precharge row and the array. The energy bench prints ev
 an operation in both modes, and over three no-operation cycles (CE low, clock running) that follow a
 first one left out for the last access to settle. scripts/figures.py fails the run when more than 1%
 of the supply charge passes no strap. The table gives the energy run of the CI run named under
-Simulation time, at tt_1p20V_25C with the extracted core.
+Simulation time, at tt_1p20V_25C with the three drawn blocks extracted.
 
 | Group | Blocks on its strap | Functional | Test | No-operation |
 |---|---|---|---|---|
-| clock | clock buffers, CE register, clock gate, input delays, eleven registers, LPR gate | 158.7 fJ | 160.3 fJ | 18.0 fJ |
-| chain | delay chain, PR and PRB drivers, SAE and WDE gates | 289.5 fJ | 188.2 fJ | 0.1 fJ |
+| clock | clock buffers, CE register, clock gate, input delays, eleven registers, LPR gate | 175.1 fJ | 176.7 fJ | 19.3 fJ |
+| chain | delay chain, PR and PRB drivers, SAE and WDE gates | 301.3 fJ | 200.7 fJ | 0.1 fJ |
 | row | window gate, predecoders, word-line drivers | 125.2 fJ | 121.7 fJ | 0.2 fJ |
-| column | column decoder and mux pairs | 22.8 fJ | 22.6 fJ | 0.2 fJ |
-| data | data-line precharge, sense amplifier, Q latch, write driver | 80.8 fJ | 78.8 fJ | 0.1 fJ |
-| precharge row | | 377.1 fJ | 109.9 fJ | 0.3 fJ |
-| whole macro | | 1057.9 fJ | 684.5 fJ (64.7%) | 20.1 fJ |
+| column | column decoder and mux pairs | 35.6 fJ | 35.4 fJ | 0.2 fJ |
+| data | data-line precharge, sense amplifier, Q latch, write driver | 112.2 fJ | 110.0 fJ | 0.1 fJ |
+| precharge row | | 391.6 fJ | 115.5 fJ | 0.3 fJ |
+| whole macro | | 1144.7 fJ | 762.9 fJ (66.6%) | 21.4 fJ |
 
 The chain draws 100 fJ more in functional mode, because there PRB drives the PCHB lines of all
 sixteen columns through the precharge row's transmission gates, against three in test mode. Of the
@@ -141,7 +142,7 @@ were undone. The rank is the test-mode energy saved per picosecond of access spe
 | 3 | read window closed by SAEB | | 4.5 fJ more | | 1.777 ns | 2.958 ns | none, undone |
 | 4 | PB drivers at 1.2/0.3 um and sense tail at 2.0 um | | 2.1 fJ less | | 1.679 ns | 2.799 ns | undone, 0.3% of test-mode energy |
 | 5 | input delays, which restore the hold time (doc/failures.rst) | 1063.4 fJ | 688.3 fJ | 64.7% | | | costs 11 fJ |
-| 6 | gear integration in the macro decks (doc/failures.rst), the committed design in CI | 1057.9 fJ | 684.5 fJ | 64.7% | 1.685 ns | 2.802 ns | |
+| 6 | gear integration in the macro decks (doc/failures.rst), the design of commit 882966f in CI | 1057.9 fJ | 684.5 fJ | 64.7% | 1.685 ns | 2.802 ns | |
 
 Steps 0 to 5 ran under the trapezoidal rule with the registers starting from VSS. Step 6 ran under
 gear with the registers started settled (doc/failures.rst), and the two changes together moved the
@@ -149,15 +150,16 @@ energies by less than 0.6% and the ratio by 0.02%. Most of step 1's access time 
 insertion delay. Step 2 cut the clock group by 30 fJ and the PR and PRB drivers by 13 fJ in the
 short design sequence.
 
-energy_ratio_stretch stays pending at 64.7% after these attempts. For 60% the periphery that both
-modes share would have to fall by another 116 fJ an operation, while the clock group (161 fJ in test mode) and the PR and
-PRB lines are near the floors that their loads set.
+energy_ratio_stretch stayed pending at 64.7% after these attempts, and the drawn column periphery
+and sense and write block raise it to 66.6% (the CI run named under Simulation time). For 60% the
+periphery that both modes share would now have to fall by another 190 fJ an operation, while the
+clock group (177 fJ in test mode) and the PR and PRB lines are near the floors that their loads set.
 
 ### The read window
 
 The word line of a read stays open from 2d to 7d of the delay chain, while SAE fires at 6d, so every
 open column's line on its cell's 0 side keeps falling after the data has been sensed. In the access
-runs of the CI run named under Simulation time, read from their saved waveforms at VDD/2, the word
+runs of the CI run of commit 882966f, read from their saved waveforms at VDD/2, the word
 line of a read of row 15 rises 1.08 ns after the clock edge at tt_1p20V_25C, SAE fires at 1.42 ns
 and the word line falls at 2.02 ns. The lines therefore keep falling for 0.60 ns after the data is
 sensed, and for 0.92 ns at ss_1p08V_m40C, on the extracted core.
@@ -185,8 +187,8 @@ energy_ratio. The window stays at 2d to 7d, and the pending row read_swing keeps
 ### No-operation cycle and idle power
 
 A no-operation cycle moves the clock buffers, the CE register and the clock gate's latch, and
-nothing else. The project's row idle_energy holds it to at most 150 fJ at tt_1p20V_25C. At 20.1 fJ a
-cycle (the CI run above), a macro idling at 100 MHz with CE low draws 2.0 uW.
+nothing else. The project's row idle_energy holds it to at most 150 fJ at tt_1p20V_25C. At 21.4 fJ a
+cycle (the CI run above), a macro idling at 100 MHz with CE low draws 2.1 uW.
 
 ## The drawn core
 
@@ -259,12 +261,38 @@ precharge and equaliser, the isolation and latch PMOS, the latch NMOS and tail, 
 inverters and set and reset stacks in NMOS and in PMOS, and the Q latch with the output driver in
 PMOS and in NMOS. The matched rows are mirrored about x = 2.0 um, the middle of DL and DLB, with
 dummies at their ends, and each net and its partner take mirrored columns. SAE runs on the axis.
+The block is narrow and tall, so the space right of it below the column periphery is left free for
+the assembly of the macro.
 
 ![col_periphery](doc/col_periphery_layout.png)
 
 ![sense_write](doc/sense_write_layout.png)
 
-CHECKS_TABLE
+| Check, CI run named under Simulation time | col_periphery | sense_write |
+|---|---|---|
+| DRC, kit deck | no violation | no violation |
+| LVS against spice/col_periphery.spice and spice/sense_write.spice | 192 devices and 76 ports match | 38 devices and 9 ports match |
+| Extracted wiring capacitance | 198.1 fF | 70.9 fF |
+| Size | 66.4 x 20.08 um, 1333 um2 | 8.2 x 41.19 um, 338 um2 |
+| LU.b, scripts/layout_rules.py | worst distance from N+ to a substrate tie 1.26 um | 5.51 um |
+| Wide-metal spacing, scripts/layout_rules.py | no violation | no violation |
+
+Each block's own row runs on that block alone, extracted, at the five corners.
+
+| Row (the project's own) | Limit | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
+|---|---|---|---|---|---|---|
+| col_split: smallest DL/DLB split of columns 15 and 0, 0.34 ns after the word line | at least 90 mV | 184.3 mV | 95.7 mV | 272.1 mV | 118.2 mV | 130.5 mV |
+| sense_split_errors: wrong reads at a 15 mV split of either sign | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset of the drawn sense amplifier, printed by the same bench | | -0.63 mV | -0.89 mV | -0.63 mV | -0.81 mV | -0.61 mV |
+
+col_split follows one read at the macro's tt timing. Precharge ends at the clock edge, the column
+address changes 0.15 ns later through kit buffers, and a pull-down of an access device and a cell
+pull-down drains one bit line of 16.7 fF, in column 15 and then in column 0. The sense amplifier
+and the write driver load the data lines on their schematic. Its limit is six times the sense
+amplifier's 15 mV offset budget. sense_split reads each value at a 15 mV split after a write of the
+other, with SAE from three copies of the delay chain's stage so that the pulse follows the corner,
+and judges the offset on the latch nodes. With no mismatch in the run, the offset is what the
+drawn shapes add.
 
 DL and DLB carry 27.0 and 26.7 fF of extracted wiring in the column periphery and 3.3 and 3.4 fF in
 the sense and write block, 30.3 and 30.1 fF in all, against the 11 fF that the schematic carried as
@@ -273,7 +301,33 @@ fF to the other data line and about 0.4 fF to each column's select line (signoff
 block). The estimate of 16 columns at 3.5 um of wire left out the VDD shields, the column drops and
 the crossings with the select lines.
 
-MACRO_TABLE
+The macro's figures with only the core extracted (CI run of commit 882966f) and with the core,
+the column periphery and the sense and write block extracted (the CI run named under Simulation
+time) are set side by side below. The later run also has the changes that the drawn blocks called
+for: the spread address lines, the drive inverter on SAE, the 3.6 um clock gate pull-up and the
+0.8/1.2 um read inverters (doc/failures.rst).
+
+| Figure | Core extracted | Three blocks extracted |
+|---|---|---|
+| access time, tt / ss / ff / sf / fs | 1.68 / 2.35 / 1.44 / 1.85 / 2.34 ns | 1.76 / 2.43 / 1.50 / 1.95 / 2.45 ns |
+| access_time_hot, ss devices at 105 C | 2.80 ns | 2.93 ns |
+| split at SAE, tt / ss / ff / sf / fs | 243 / 79 / 467 / 103 / 269 mV | 152 / 50 / 299 / 69 / 171 mV |
+| smallest split at SAE of rw_mismatch, 20 seeds at sf | 77 mV | 48.8 mV |
+| energy an operation, functional / test | 1057.9 / 684.5 fJ (64.7%) | 1144.7 / 762.9 fJ (66.6%) |
+| March window at tt, functional / test | 1038.8 / 742.1 fJ (71.4%) | 1125.0 / 824.2 fJ (73.3%) |
+| March window at ff, functional / test | 1337.6 / 990.9 fJ (74.1%) | 1463.0 / 1109.8 fJ (75.9%) |
+| no-operation cycle | 20.1 fJ | 21.4 fJ |
+| functional power at 100 MHz | 0.116 mW | 0.126 mW |
+| array standby current at ff | 0.732 uA | 0.732 uA |
+| model error, functional / test, worst corner | 4.71% / 2.08% | 5.95% / 3.25% |
+
+The data group grew by 31 fJ an operation and the column group by 13 fJ with their drawn wiring,
+the clock group by 16 fJ from the wider clock gate and the address lines that the registers now
+drive, and the chain group by 12 fJ from SAE's drive inverter and PRB's wiring in the sense and
+write block. Both modes carry these alike, so the ratio rises. The precharge row restores 15 fJ
+more in functional mode and 6 fJ more in test mode, since each bit line now carries the column
+periphery's wiring as well. The split at SAE falls with the 30
+fF of data-line wiring and the earlier SAE that its drive inverter gives.
 
 ## Test-mode pause
 
@@ -284,14 +338,15 @@ the single 1 back. Columns 2 to 15 float through the pause.
 
 | Pause | Read errors | Cells changed | Split on the floating line, cell's 1 side less its 0 side | Lower line |
 |---|---|---|---|---|
-| 100 ns | 0 | 0 | 1143 mV | 90 mV |
-| 500 ns | 0 | 0 | 726 mV | 299 mV |
-| 1 us | 0 | 0 | 331 mV | 504 mV |
-| 2 us | 0 | 0 | -233 mV | 599 mV |
-| 5 us | 0 | 0 | -850 mV | 438 mV |
+| 100 ns | 0 | 0 | 1144 mV | 88 mV |
+| 500 ns | 0 | 0 | 739 mV | 293 mV |
+| 1 us | 0 | 0 | 355 mV | 492 mV |
+| 2 us | 0 | 0 | -201 mV | 612 mV |
+| 5 us | 0 | 0 | -851 mV | 437 mV |
 | 20 us | 0 | 0 | -833 mV | 456 mV |
 
-The figures are from the CI run, extracted core, at ff_1p32V_105C. A negative split means that the
+The figures are from the CI run named under Simulation time, with the three drawn blocks extracted,
+at ff_1p32V_105C. A negative split means that the
 lines stand against the cell, as in a write of the opposite value, when the row opens.
 
 The floating lines do not both fall to VSS. One test-mode access takes the line on the cell's 0
@@ -369,7 +424,7 @@ those columns unknown and counts a violation. An input change inside the 0.3 ns 
 window loses that access and counts a timing violation.
 
 The model bench (scripts/model_bench.py, bench model) runs at each corner through the corner's
-models and netlists, with the core extracted. A characterisation run of the macro on row 5
+models and netlists, with the three drawn blocks extracted. A characterisation run of the macro on row 5
 (tests/cases/model_characterise.seq) gives the parameters. toggle_fj, switch_fj and line_ff are
 fitted by least squares to the energy that the chain and precharge groups draw in each operation,
 against N_risen, N_switched and vdd times the volts restored, with a constant of its own for each
@@ -382,20 +437,20 @@ through several pulses. The figures are from the CI run named under Simulation t
 
 | Parameter | tt_1p20V_25C | ss_1p08V_m40C | ff_1p32V_105C | sf_1p08V_m40C | fs_1p08V_105C |
 |---|---|---|---|---|---|
-| access_ns | 1.682 | 2.347 | 1.436 | 1.853 | 2.339 |
-| read_fj, fixed energy of a read | 546.1 | 424.4 | 733.1 | 428.0 | 452.1 |
-| write_fj, fixed energy of a write | 560.3 | 434.1 | 766.5 | 447.0 | 459.0 |
-| nop_fj, fixed energy of a no-operation cycle | 50.3 | 39.4 | 88.5 | 40.3 | 45.0 |
-| toggle_fj, a column's PCHB gate rising | 4.615 | 3.846 | 5.255 | 3.835 | 3.736 |
-| switch_fj, a column's PCHB gate changing driver | 4.764 | 3.687 | 6.398 | 3.743 | 3.892 |
-| line_ff, bit-line capacitance | 16.66 | 16.60 | 16.65 | 16.48 | 16.67 |
-| pulse_drop_v, one pulse on a line | 1.225 | 1.103 | 1.343 | 1.097 | 1.103 |
-| selected_drop_v, read swing of the selected line | 0.879 | 0.781 | 1.076 | 0.720 | 0.842 |
-| opposite_drop_v, the cell's 1-side line | 0.105 | 0.090 | 0.121 | 0.090 | 0.093 |
-| Model, functional, fJ an operation | 1037.6 | 821.1 | 1332.6 | 825.3 | 848.4 |
-| Transistors, functional | 1086.6 | 857.8 | 1398.5 | 861.9 | 888.1 |
-| Model, test mode | 747.3 | 584.9 | 987.6 | 591.2 | 613.2 |
-| Transistors, test mode | 759.2 | 593.8 | 1008.6 | 600.0 | 622.7 |
+| access_ns | 1.758 | 2.433 | 1.498 | 1.948 | 2.444 |
+| read_fj, fixed energy of a read | 610.2 | 479.4 | 816.1 | 482.7 | 504.4 |
+| write_fj, fixed energy of a write | 624.0 | 475.8 | 882.9 | 494.1 | 507.4 |
+| nop_fj, fixed energy of a no-operation cycle | 54.9 | 43.0 | 94.4 | 43.8 | 48.7 |
+| toggle_fj, a column's PCHB gate rising | 4.843 | 4.119 | 5.672 | 4.004 | 4.058 |
+| switch_fj, a column's PCHB gate changing driver | 5.020 | 3.825 | 6.728 | 3.926 | 3.974 |
+| line_ff, bit-line capacitance | 16.79 | 16.64 | 16.75 | 16.59 | 16.76 |
+| pulse_drop_v, one pulse on a line | 1.225 | 1.101 | 1.343 | 1.093 | 1.102 |
+| selected_drop_v, read swing of the selected line | 0.822 | 0.732 | 0.905 | 0.619 | 0.756 |
+| opposite_drop_v, the cell's 1-side line | 0.122 | 0.107 | 0.136 | 0.107 | 0.109 |
+| Model, functional, fJ an operation | 1112.9 | 879.5 | 1442.4 | 885.5 | 909.7 |
+| Transistors, functional | 1182.6 | 932.5 | 1533.6 | 938.4 | 965.3 |
+| Model, test mode | 819.1 | 640.1 | 1092.8 | 648.6 | 670.0 |
+| Transistors, test mode | 844.6 | 659.7 | 1129.5 | 667.4 | 690.9 |
 
 The no-operation cycle of the characterisation follows a read and includes the CE register and the
 clock gate turning off, so nop_fj is larger than the settled cycles of the energy bench.
@@ -416,7 +471,7 @@ defaults over the energy bench's element, up(r0,w1) across row 3 in functional m
 in test mode (tests/cases/energy.seq without its no-operation cycles). `make march-window` runs the
 BIST on the model over the March benches' window of words 12 to 19 and counts the energy of its 80
 accesses a mode as the benches do. The transistor figures are those of the same sequences in the CI
-run named under Simulation time, at tt_1p20V_25C with the extracted core.
+run of commit 882966f, at tt_1p20V_25C with the core alone extracted.
 
 | Sequence | Mode | Model | Transistors | Model error |
 |---|---|---|---|---|
@@ -427,7 +482,15 @@ run named under Simulation time, at tt_1p20V_25C with the extracted core.
 | model bench's comparison walk | functional | 1037.6 fJ | 1086.6 fJ | -4.5% |
 | model bench's comparison walk | test | 747.3 fJ (72.0%) | 759.2 fJ (69.9%) | -1.6% |
 
-The comparison walk's figures are the same in the design run and in the CI run. Before each column
+The comparison walk's figures are the same in the design run and in the CI run of commit 882966f.
+
+These defaults were characterised with the core alone drawn. With the column periphery and the sense and write block drawn, the model
+bench at tt_1p20V_25C prints access_ns 1.758, read_fj 610.2, write_fj 624.0 and nop_fj 54.9 (a
+design run of `signoff sim signoff/sram256x1.toml model --corner tt_1p20V_25C` on commit aa5e666),
+against the defaults' 1.683, 546.1, 560.3 and 50.3, so the defaults read about 11% low in energy and
+75 ps fast. The model rows of CI characterise the model afresh at every corner and are not affected.
+The defaults were left as they were, so the model's records in this section and the next still
+describe the macro with the core alone drawn. Before each column
 carried its own gate energy, the model of commit ad295a2 with its defaults gave 1066.8 and 774.4 fJ
 (72.6%) over the energy bench's element and 1067.3 and 809.3 fJ over the March benches' window, test
 mode 13% and 9% above the transistors (doc/failures.rst).
@@ -463,7 +526,10 @@ The flow (`make flow`, flow/config.mk) takes rtl/mbist.sv through the kit's stoc
 CORNERS slow fast and the kit's Liberty, and scripts/flow_figures.py times the routed result with
 OpenSTA, one corner at a time, with the extracted wiring and a 5% derate. flow/constraint.sdc holds
 the BIST's outputs to the macro's 0.3 ns setup and 0.2 ns hold, and its Q input to the macro's
-access time, 1.11 ns to 2.80 ns over the crossings. In the CI run the BIST has 719 cells, 95 of them
+access time, 1.11 ns to 2.80 ns over the crossings of the core alone drawn. With the column
+periphery and the sense and write block drawn, access_time_hot is 2.93 ns, and the constraint was
+not raised to it, so the flow's slack at Q still assumes 2.80 ns (pending row flow_q_arrival). In
+the CI run the BIST has 719 cells, 95 of them
 flip-flops, on a 188.4 um square die. In the flow's design runs the worst setup path at the slow
 corner ran from start to the LPTEST register, and the worst hold path at the fast corner lay between
 the two compare stages. Both corners are timed on the flow's one wiring extraction, made with the
@@ -476,7 +542,9 @@ ranges, outside CI, from benches/crossings.toml. The run recorded here was made 
 periphery with the extracted core, after the cuts of the section Periphery energy. The access bench
 also ran each crossing at 105 C for the row access_time_hot, which adds nothing new except at
 ss_1p08V_105C, its own condition. That row's corner in CI, ss_1p08V_m40C raised to 105 C, gave the
-same 2.80 ns in a design run.
+same 2.80 ns in a design run. The crossings were not run again after the column periphery and the
+sense and write block were drawn, and with them drawn that row gives 2.93 ns in the CI run named
+under Simulation time.
 
 | Bench | ss_1p08V_105C | ff_1p08V_105C | ff_1p32V_m40C | ss devices, bcs passives, 1.08 V, -40 C | ff devices, wcs passives, 1.32 V, 105 C |
 |---|---|---|---|---|---|
@@ -497,23 +565,27 @@ access_time_hot. The smallest split at SAE is 100 mV, at ss devices with bcs pas
 The leaf blocks were characterised on their own with the benches below, run with `signoff sim` at
 the five corners on the schematic. benches/dff_timing.sp drives spice/registers.spice from its pins,
 so its figures include the clock buffers, the clock gate and the input delays. The sense amplifier's offset sigma comes from 60 mismatch samples
-at ss_1p08V_m40C.
+at ss_1p08V_m40C, taken before its read inverters were widened to 0.8/1.2 um, which load both latch
+nodes alike. Its SAE to Q and restore times come from runs of the deck without mismatch at the five
+corners with the widened inverters. The register figures come from a run at ss_1p08V_m40C after the clock
+gate's pull-up was widened to 3.6 um, where the five-corner runs before the change put every worst
+case. The other four corners were not run again.
 
 | Block | Figure | Budget | Worst of the five corners |
 |---|---|---|---|
-| Input registers with the clock gate and input delays (benches/dff_timing.sp) | setup, hold at A0 | 0.3 ns, 0.2 ns | 0.141 ns, 0.160 ns at ss |
-| The same | setup, hold at CE | 0.3 ns, 0.2 ns | 0.137 ns, 0.042 ns at ss |
-| The same | CLK pin to AR0 | about 0.15 ns at tt for the register alone | 0.436 ns at tt, 0.721 ns at ss |
+| Input registers with the clock gate and input delays (benches/dff_timing.sp) | setup, hold at A0 | 0.3 ns, 0.2 ns | 0.157 ns, 0.102 ns at ss |
+| The same | setup, hold at CE | 0.3 ns, 0.2 ns | 0.161 ns, 0.044 ns at ss |
+| The same | CLK pin to AR0 | about 0.15 ns at tt for the register alone | 0.652 ns at ss |
 | Sense amplifier (benches/sense_offset.sp) | offset sigma | 15 mV | 7.6 mV at ss |
-| Sense amplifier | SAE to Q at 50%, 90 mV split | 0.5 ns | 0.450 ns at ss |
-| Sense amplifier | data-line restore after a write | 1.0 ns | 0.369 ns at fs |
+| Sense amplifier | SAE to Q at 50%, 90 mV split | 0.5 ns | 0.420 ns at ss |
+| Sense amplifier | data-line restore after a write | 1.0 ns | 0.382 ns at fs |
 | Write driver (benches/write_far.sp) | far-cell write through the mux | 0.8 ns window | 0.404 ns at ss |
 
 Two budgets of the plan are missed on the macro, none of them a row of the specification. The word
 line reached 50% 1.30 ns after the clock edge at ss_1p08V_m40C against 1.1 ns, on the periphery
 before the clock gate (access in the CI run of commit 10d0a8e). With the clock gate and the extra
 predecode stage it reaches 50% at 1.57 ns, read from the waveforms of the access run at
-ss_1p08V_m40C in the CI run named under Simulation time, where the access time is 2.35 ns. The
+ss_1p08V_m40C in the CI run of commit 882966f, where the access time is 2.35 ns. The
 periphery, everything outside the core's two straps, draws more than the 250 fJ an operation
 budgeted for it, as the section Periphery energy gives. The core's standby leakage now meets its
 0.8 uA budget.
@@ -544,38 +616,46 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 ## Simulation time
 
-The extracted core adds 1136 fF of wiring capacitance to the macro. Each run is one ngspice thread,
-and the macro decks integrate with gear. The table gives the CPU time of each bench in the
-clean-clone CI run of commit 882966f on eight cores, and in a clean-clone CI run of commit ad295a2
-made on the same machine just before it, taken from the times at which signoff wrote each run's
-deck and its last output.
+The extracted core adds 1136 fF of wiring capacitance to the macro, the column periphery 198 fF and
+the sense and write block 71 fF, and the drawn blocks add nodes but no devices. Each run is one
+ngspice thread, and the macro decks integrate with gear. The table gives the CPU time of each bench
+in the clean-clone CI run of commit aa5e666 on eight cores, and in the clean-clone CI run of commit
+882966f on the same machine, with the core alone drawn, taken from the times at which signoff wrote
+each run's deck and its last output.
 
-| Bench | Runs | Longest run | CPU minutes | CPU minutes, commit ad295a2 |
+| Bench | Runs | Longest run | CPU minutes | CPU minutes, commit 882966f |
 |---|---|---|---|---|
-| march_test | 5 | 24.7 min | 115.8 | 114.4 |
-| march_func | 5 | 24.3 min | 114.4 | 115.3 |
-| rw_pattern | 5 | 8.1 min | 38.9 | 35.6 |
-| model | 5 | 7.9 min | 37.7 | 34.0 |
-| rw_mismatch | 20 | 1.8 min | 34.6 | 35.8 |
-| energy | 1 | 18.8 min | 18.8 | 18.9 |
-| access | 6 | 2.3 min | 12.7 | 12.6 |
-| test_pause | 1 | 7.7 min | 7.7 | 7.6 |
-| power | 1 | 6.1 min | 6.1 | 6.3 |
-| core_split (signoff/sram_core.toml) | 5 | 0.8 min | 3.8 | 4.7 |
-| flow | 1 | 2.7 min | 2.7 | 2.8 |
-| snm | 250 | under 0.1 min | 1.8 | 1.8 |
-| leakage | 1 | 1.4 min | 1.4 | 1.5 |
+| march_func | 5 | 26.3 min | 124.0 | 114.4 |
+| march_test | 5 | 25.9 min | 120.7 | 115.8 |
+| rw_pattern | 5 | 9.5 min | 44.4 | 38.9 |
+| rw_mismatch | 20 | 2.4 min | 40.8 | 34.6 |
+| model | 5 | 8.3 min | 39.5 | 37.7 |
+| energy | 1 | 19.0 min | 19.0 | 18.8 |
+| access | 6 | 2.4 min | 13.7 | 12.7 |
+| test_pause | 1 | 7.8 min | 7.8 | 7.7 |
+| power | 1 | 6.4 min | 6.4 | 6.1 |
+| core_split (signoff/sram_core.toml) | 5 | 0.8 min | 4.0 | 3.8 |
+| flow | 1 | 3.0 min | 3.0 | 2.7 |
+| snm | 250 | under 0.1 min | 1.7 | 1.8 |
+| sense_split (signoff/sense_write.toml) | 5 | 0.3 min | 1.6 | |
+| leakage | 1 | 1.4 min | 1.4 | 1.4 |
+| col_split (signoff/col_periphery.toml) | 5 | 0.1 min | 0.6 | |
 | bist | 1 | 0.1 min | 0.1 | 0.1 |
 
-rw_pattern grew from 24 to 27 steps and the model bench's comparison walk from 14 to 18
-operations. The spec check of signoff/sram256x1.toml took 3234 s and its faults check 1112 s, most
-of it the energy run under the planted NAND slip. The whole clean-clone `.ci/run` took 73 min 32 s
-on eight cores and 421.8 CPU minutes (user and system time of the run), against 73 min 1 s and
-413.6 CPU minutes for commit ad295a2 on the same machine, 2.0% more. It ended in SIGNOFF PASS for
-both signoff/sram_core.toml and signoff/sram256x1.toml, with every faults check passing. The run of
-commit 8d96ba5, the same circuits as ad295a2, took 397 CPU minutes on the machine of an earlier
-session, where the march benches ran about 6% faster. A machine with two cores would need about 215
-minutes, more than CI's 120, so that item stays open in signoff/pending. Every listed case is kept.
+The spec check of signoff/sram256x1.toml took 3457 s and its faults check 1148 s, against 3234 s
+and 1112 s for commit 882966f. The configurations of the two new blocks took 34 s and 26 s with
+their DRC, LVS and extraction. The whole clean-clone `.ci/run` took 78 min 24 s on eight cores and
+445.1 CPU minutes (user and system time of the run), against 73 min 32 s and 421.8 CPU minutes for
+commit 882966f, 5.5% more. It ended in SIGNOFF PASS for signoff/sram_core.toml,
+signoff/col_periphery.toml, signoff/sense_write.toml and signoff/sram256x1.toml, with every faults
+check passing. Part of the design runs named in doc/failures.rst and under Block figures ran on the
+same machine during the CI run, which lengthened its wall time and the longest runs above. A machine
+with two cores would need about 225 minutes, more than CI's 120, so that item stays open in
+signoff/pending. Every listed case is kept.
+
+A clean-clone run of commit 9dcf31f, which lacked the inverter leaf in the model bench's cells, was
+stopped a few minutes after it started, once a design run of the model bench had shown the failure
+(doc/failures.rst).
 
 A clean-clone run of commit 6d7b836, which printed the March benches' energy one edge early
 (doc/failures.rst) and otherwise ran the same simulations, took 75 min 7 s and 430.1 CPU minutes on
