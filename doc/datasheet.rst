@@ -133,8 +133,10 @@ hold stays inside 0.2 ns.
      - 10 ns minimum
      - every macro bench runs at 10 ns; shorter periods were not simulated
    * - Clock period in test mode
-     - 20 us maximum
-     - test_pause at ff_1p32V_105C
+     - 10 ns, the period of every macro bench. A 20 us pause after a test-mode access is clean at
+       ff_1p32V_105C and loses data at fs_1p08V_105C.
+     - every macro bench at every corner, test_pause at ff_1p32V_105C in CI, and at fs_1p08V_105C
+       in the design run of the README's section Test-mode pause
 
 .. list-table:: Access time by corner, drawn blocks extracted
    :header-rows: 1
@@ -311,7 +313,8 @@ A tester or BIST follows these rules:
    column of it.
 3. Drive LPTEST low on the last access before a row change, before a jump to a column that is not
    adjacent, and before the exit from test mode.
-4. Keep the clock running. The clock period in test mode must not exceed 20 us.
+4. Keep the clock running at the test-mode period given under Timing. Through a longer pause the
+   floating lines leak towards VSS, and at fs_1p08V_105C a 20 us pause loses data.
 
 To enter test mode, drive LPTEST high on the first access of a row walk. To leave it, drive LPTEST
 low on the last access, which restores every column before the next access.

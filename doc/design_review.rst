@@ -81,7 +81,7 @@ from the CI run of the first cut, on the schematic.
        clock must not stop in test mode.
      - The gate is in the top level. test_pause (R14) pauses at ff_1p32V_105C. The model's
        floating lines settle as test_pause found, and the model counts a word line opened onto lines
-       that floated longer than 20 us as a violation.
+       that floated longer than the 10 ns test-mode period as a violation.
    * - R10
      - The BIST's outputs to the macro had no input or output delays in the flow, so a BIST
        flip-flop with 0.15 ns clock-to-output could break the macro's hold time unseen.
@@ -129,11 +129,13 @@ drawn core, and the others from the design runs named in doc/failures.rst.
      - access at every corner and rw_mismatch at sf_1p08V_m40C, 20 seeds, extracted.
    * - R14
      - A pause of the clock in test mode was not simulated. R9 assumed that both lines of a floating
-       column fall to VSS; in test_pause they settle at a level set by the column's data.
+       column fall to VSS. In test_pause at ff_1p32V_105C they settle at a level set by the column's
+       data.
      - Serious
      - test_pause holds the clock low between two test-mode accesses of a row for 100 ns to 20 us,
-       with a lone opposite cell in each column, and reads the row back. No pause gives an error, so
-       the project's row test_mode_pause holds the longest pause, 20 us, clean.
+       with a lone opposite cell in each column, and reads the row back. No pause gives an error at
+       ff_1p32V_105C, so the project's row test_mode_pause holds the longest pause, 20 us, clean
+       there. At fs_1p08V_105C the 20 us pause loses data (R24).
      - test_pause at ff_1p32V_105C in CI, and at fs_1p08V_105C in a design run.
 
 Review of the model and the BIST
@@ -320,3 +322,25 @@ runs named in doc/failures.rst). Figures marked CI come from the CI run named in
        the predecoder tracks. The split at SAE is printed at every corner, and the read window
        stays in the pending row read_swing.
      - access at every corner and rw_mismatch at sf_1p08V_m40C, 20 seeds, in CI.
+
+Review of the test-mode period
+------------------------------
+
+The datasheet's test-mode clock period was read again against a design run of test_pause at
+fs_1p08V_105C, which the README records in its section Test-mode pause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - A 20 us test-mode clock period, stated from test_pause at ff_1p32V_105C alone, flips a cell at
+       fs_1p08V_105C.
+     - Serious
+     - The datasheet states 10 ns, and the model flags longer floats.
+     - test_pause design run at fs_1p08V_105C, and the BIST bench.

@@ -376,3 +376,14 @@ Under uic the drawn sense amplifier's Q latch resolved to Q high, where the sche
 low, so the model bench's first read of 1 left Q unchanged and its access time could not be taken
 (the same design run at tt_1p20V_25C). Every macro bench now starts the Q latch with Q low, beside
 the registers' start.
+
+Test-mode period stated from one corner
+---------------------------------------
+
+The datasheet allowed a test-mode clock period of 20 us from test_pause at ff_1p32V_105C alone,
+taken as the corner of fastest leakage. At fs_1p08V_105C the fast NMOS access devices and the
+junctions pull both lines of a floating column towards VSS, and the slow PMOS precharge devices,
+which are off, hold neither up. A design run of test_pause at that corner, recorded in the README's
+section Test-mode pause, read right after pauses up to 5 us and lost the single 1 of row 5 after the
+20 us pause. The datasheet now states the 10 ns period of the macro benches for test mode, and the
+model's float_limit_ns is 10 ns, so a longer pause counts a violation.

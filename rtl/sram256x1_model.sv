@@ -2,8 +2,10 @@
 
 // The defaults are the model bench's parameters at tt_1p20V_25C. A model for another corner takes
 // that corner's parameters from the same bench. The floating-line settling (settle_ns, settled_low,
-// settled_high, as shares of vdd) and float_limit_ns come from test_pause at ff_1p32V_105C, the
-// fastest leakage, at every corner.
+// settled_high, as shares of vdd) is that of test_pause at ff_1p32V_105C at every corner, although
+// ff is not the worst corner for a pause: at fs_1p08V_105C both floating lines fall towards VSS.
+// float_limit_ns is the 10 ns test-mode period of the datasheet, the longest float between two
+// accesses that the macro benches show clean at every corner.
 module sram256x1_model #(
     parameter real access_ns = 1.683,
     parameter real setup_ns = 0.3,
@@ -22,7 +24,7 @@ module sram256x1_model #(
     parameter real settle_ns = 2000.0,
     parameter real settled_low = 0.35,
     parameter real settled_high = 0.98,
-    parameter real float_limit_ns = 20000.0
+    parameter real float_limit_ns = 10.0
 ) (
     input  logic       CLK,
     input  logic       CE,

@@ -61,7 +61,7 @@ does not name.
 | idle_energy (the project's own): a no-operation cycle with the clock running | at most 150 fJ | 21.4 fJ, met |  |  |  |  |
 | standby_leakage: array current | at most 1 uA |  |  | 0.732 uA, met |  |  |
 | functional_power at 100 MHz | at most 0.15 mW | 0.126 mW, met |  |  |  |  |
-| test_mode_pause (the project's own): longest clean clock-low pause | at least 20 us |  |  | 20 us, met |  |  |
+| test_mode_pause (the project's own): longest clean clock-low pause at ff_1p32V_105C | at least 20 us |  |  | 20 us, met |  |  |
 | model_energy_functional: model against transistors, functional mode | within 15% | 5.89%, met | 5.68%, met | 5.95%, met | 5.64%, met | 5.76%, met |
 | model_energy_test: model against transistors, test mode | within 15% | 3.02%, met | 2.97%, met | 3.25%, met | 2.81%, met | 3.02%, met |
 | bist_bench: failed checks of the BIST bench around the model | 0 | 0, met |  |  |  |  |
@@ -331,10 +331,12 @@ fF of data-line wiring and the earlier SAE that its drive inverter gives.
 
 ## Test-mode pause
 
-test_pause holds the clock low between two test-mode accesses of one row, at ff_1p32V_105C. In each
-of rows 0 to 5 it writes a single 1 into a column of zeros, the pattern that March C- leaves behind
-its walk, makes a test-mode write at column 0 with LPTEST high, pauses, reads column 1 and then reads
-the single 1 back. Columns 2 to 15 float through the pause.
+test_pause holds the clock low between two test-mode accesses of one row. In each of rows 0 to 5
+it writes a single 1 into a column of zeros, the pattern that March C- leaves behind its walk, makes
+a test-mode write at column 0 with LPTEST high, pauses, reads column 1 and then reads the single 1
+back. Columns 2 to 15 float through the pause. The project's own row test_mode_pause runs the bench
+at ff_1p32V_105C, and the first table comes from that row in the CI run named under Simulation time,
+with the three drawn blocks extracted.
 
 | Pause | Read errors | Cells changed | Split on the floating line, cell's 1 side less its 0 side | Lower line |
 |---|---|---|---|---|
@@ -345,17 +347,32 @@ the single 1 back. Columns 2 to 15 float through the pause.
 | 5 us | 0 | 0 | -851 mV | 437 mV |
 | 20 us | 0 | 0 | -833 mV | 456 mV |
 
-The figures are from the CI run named under Simulation time, with the three drawn blocks extracted,
-at ff_1p32V_105C. A negative split means that the
-lines stand against the cell, as in a write of the opposite value, when the row opens.
+A negative split means that the lines stand against the cell, as in a write of the opposite value,
+when the row opens.
 
-The floating lines do not both fall to VSS. One test-mode access takes the line on the cell's 0
-side to VSS, and through the pause the fifteen other cells of the column pull that line up and the
-other line down, to a level set by the column's data that is reached after about 2 us. At ff no
-pause up to 20 us flips the single opposite cell or any other cell, and a design run at
-fs_1p08V_105C (signoff sim, test_pause) gave the same. The clock may therefore stay low for at
-least 20 us in test mode, which is the maximum test-mode clock period that the datasheet will state.
-The project's own row test_mode_pause holds this.
+At ff_1p32V_105C the floating lines do not both fall to VSS. One test-mode access takes the line on
+the cell's 0 side to VSS, and through the pause the fifteen other cells of the column pull that line
+up and the other line down, to a level set by the column's data that is reached after about 2 us.
+No pause up to 20 us flips a cell at this corner.
+
+At fs_1p08V_105C both floating lines fall. The fast NMOS access devices and the junctions pull each
+line of a floating column towards VSS, and the slow PMOS precharge devices, which are off, hold
+neither up. A design run of the bench at that corner (`signoff sim signoff/sram256x1.toml test_pause
+--corner fs_1p08V_105C`, on the circuits of commit 4ea210d with the same three blocks extracted)
+gave the second table. The split is gone after 5 us, and when row 5 opens after the 20 us pause its
+single 1 flips and reads back as 0.
+
+| Pause | Read errors | Cells changed | Split on the floating line, cell's 1 side less its 0 side | Lower line |
+|---|---|---|---|---|
+| 100 ns | 0 | 0 | 978 mV | 8 mV |
+| 500 ns | 0 | 0 | 867 mV | 67 mV |
+| 1 us | 0 | 0 | 720 mV | 92 mV |
+| 2 us | 0 | 0 | 476 mV | 120 mV |
+| 5 us | 0 | 0 | -13 mV | 156 mV |
+| 20 us | 1 | 1 | -290 mV | 25 mV |
+
+A 20 us pause in test mode therefore loses data, and the datasheet states no pause. Its test-mode
+clock period is the 10 ns of every macro bench.
 
 ## Standby current
 
@@ -416,12 +433,16 @@ strap. The model charges toggle_fj whichever drives it. N_switched counts the co
 gate passes from PRB to the column's own gate or back, as LPR or the selection changes. The sum runs
 over the restored columns, dV being how far each line fell since it was last restored.
 
-Floating lines settle through a pause as test_pause found at ff_1p32V_105C: over 2 us the line on
-the column's majority-0 side falls to 35% of VDD and the other rises to 98%. A word line opened onto
-lines that floated longer than the 20 us held by test_mode_pause, or onto lines that an earlier row
-left discharged because LPTEST stayed high across the row change, makes the cells of the open row in
-those columns unknown and counts a violation. An input change inside the 0.3 ns setup or 0.2 ns hold
-window loses that access and counts a timing violation.
+Floating lines settle through a pause as test_pause found at ff_1p32V_105C. Over 2 us the line on
+the column's majority-0 side falls to 35% of VDD and the other rises to 98%. These are the levels of
+ff, which is not the worst corner for a pause, since at fs_1p08V_105C both lines fall (section
+Test-mode pause). A word line that opens onto floating lines more than float_limit_ns after the
+previous access counts a violation. float_limit_ns is 10 ns, the test-mode period of the datasheet
+and the longest float between two accesses that the macro benches show clean at every corner. A
+word line that opens onto lines that an earlier row left discharged, because LPTEST stayed high
+across the row change, counts a violation too. Either makes the cells of the open row in those
+columns unknown. An input change inside the 0.3 ns setup or 0.2 ns hold window loses that access and
+counts a timing violation.
 
 The model bench (scripts/model_bench.py, bench model) runs at each corner through the corner's
 models and netlists, with the three drawn blocks extracted. A characterisation run of the macro on row 5
