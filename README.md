@@ -683,6 +683,13 @@ A clean-clone run of commit 6d7b836, which printed the March benches' energy one
 the same machine, with SIGNOFF PASS for both configurations. Its figures differ from those of commit
 882966f only in the March energies.
 
+A clean-clone run of commit 33a8518, which changed the timed model's float limit and the documents
+but no deck, netlist or cell, gave the same value for every row of the Results table and ended in
+SIGNOFF PASS for all four configurations. It took 99 min 55 s and 583.0 CPU minutes on eight cores,
+31% more than commit aa5e666. The CPU time of every bench of more than five minutes rose alike, by
+23% (rw_pattern) to 36% (test_pause), so the rise comes from the machine and not from the
+simulations.
+
 An earlier clean-clone run of commit 4d70819, with the trapezoidal rule, took 52 min 34 s and 297
 CPU minutes and stopped march_test at tt_1p20V_25C, as doc/failures.rst records. Gear costs about a
 third more time in the march benches.
