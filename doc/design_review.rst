@@ -339,8 +339,8 @@ fs_1p08V_105C, which the README records in its section Test-mode pause.
      - Fix
      - Covered by
    * - R24
-     - A 20 us test-mode clock period, stated from test_pause at ff_1p32V_105C alone, flips a cell at
+     - A 20 us test-mode period, stated from ff_1p32V_105C alone, flips a cell at
        fs_1p08V_105C.
      - Serious
-     - The datasheet states 10 ns, and the model flags longer floats.
-     - test_pause design run at fs_1p08V_105C, and the BIST bench.
+     - The datasheet and the model limit it to 10 ns.
+     - fs_1p08V_105C design run, BIST bench at 10 ns. No CI case pauses the model.
